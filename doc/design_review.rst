@@ -1,0 +1,126 @@
+Design review findings
+======================
+
+The plan was reviewed once before any design work. We keep its nine findings here with the
+failing case, the fix, and the test or run that covers each one. Where the part is not built
+yet, the last column names the step of the order of work that adds it, and the matching row
+stays on signoff/pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Off bank drains pulled to VDD ride the tank swing, so gate to drain of an off switch
+       reaches 2.2 to 2.5 V. At 1.98 V on the ff corners any device across the rails was over
+       1.95 V with no swing.
+     - High
+     - Off drains go to a mid-rail node from a shared res_xhigh_po divider. The ff corners run
+       at 1.95 V. Stress is taken per terminal pair.
+     - Not built yet. Step 4 prints the off-switch voltages from the bank bench, and step 6
+       adds the stress row of the osc bench (vco:spec:stress on the pending list).
+   * - 2
+     - One varactor section gives a worst step-gain ratio of 4 to 20 against the limit of 3.
+     - High
+     - Three or more sections on staggered ladder taps, with the body level chosen by a study.
+     - Not built yet. Step 5 (section study) and the gain_ratio row of the tuning bench
+       (vco:spec:gain_ratio).
+   * - 3
+     - At ff with the inductor 5 percent low, the lowest carrier sat at 174.8 to 175.5 MHz,
+       over the 174 MHz limit, because the MIM's low corner shrinks the bank.
+     - Medium
+     - The bank grows to about 4.5 pF and the band plan to about 162 to 228 MHz.
+     - Not built yet. Step 4 sizes capbank_medium to that plan, and step 6 adds band_low and
+       band_high at ff and ss with three inductors.
+   * - 4
+     - A quarter-width M1 still starts at ss with a margin near 1.4, so the quarter-width
+       faults would not fail.
+     - High
+     - No fix to the design. The case is run on the schematic at ss_cold and code 7, and the
+       faults stay listed misses with their figures where they still pass.
+     - Not built yet. Step 6 (schematic run) and step 7 (the two fault entries).
+   * - 5
+     - A dead core gave too few crossings and a void run, which counts as no catch, and a
+       missing frequency printed as zero would pass band_low.
+     - High
+     - Swing, supply and stress use fixed time windows. A missing frequency is never printed.
+       A core that never starts prints t90 as the run length.
+     - Not built yet. Step 6 adds the measurement code with tests on a flat trace and a
+       garbled table.
+   * - 6
+     - The CI budget counted 21 tuning runs where the plan needs 168, about 143 minutes on two
+       cores against 60.
+     - High
+     - Runs times length recounted at 3.7 s per simulated microsecond, models loaded once per
+       corner and inductor, and cheaper benches before the core joins CI. No corner, sample or
+       row is dropped.
+     - Step 6 times one run of each bench and records it in the README. The primitives'
+       sign-off, the only one in CI so far, takes seconds (see the README).
+   * - 7
+     - After a bank code change the 4-unit bit's drain recharges with a time constant near
+       0.5 us, so packed windows fail as unsettled.
+     - High
+     - Each bank code has its own run from its own operating point. No bench changes the code
+       inside a run.
+     - Not built yet. Steps 4 and 6, and the 10 ppm settle test of every window.
+   * - 8
+     - nfet bypass switches in the trim string see a source at 0.8 V or more and reach
+       15 to 35 kOhm, so the trim did nothing at ss_cold.
+     - Medium
+     - pfet_01v8 bypass switches, and a trim bench that biases the string from VDD into a
+       diode-connected unit device.
+     - Not built yet. Step 3 (trim_ratio and trim_dnl at seven corners).
+   * - 9
+     - gm/Id of M1 is at most about 18 per volt, so a start-up margin of 3 was out of reach.
+     - Medium
+     - Tail current of 250 to 400 uA for a margin of 2 or more at ss_cold, code 7, 95 nH.
+     - Not built yet. Step 6 (startup and swing rows at the ss corners).
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification raised three cases. Each was run as the
+shortest simulation that shows it, by ``python3 probes.py`` in doc/review2 (figures in
+doc/review2/results.txt). All three concern the core, which is not built yet, so each rule
+below is written into the core's description (doc/core.rst) and each case is named on the
+pending rows that the core's benches will close.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - Case
+     - What the probe showed
+     - Rule for the core
+     - Pending rows
+   * - 1
+     - Taps that hang from VDD move with the supply. One W=5 L=1 finger switches at
+       1.12 V of tune at tt with a 1.8 V gate (the plan assumed about 1.3 V), at 0.92 V at
+       ss_cold with 1.62 V, and at 1.29 V at ff_hot with 1.95 V. At ff a 1.95 V tap and 0.3 V
+       tune leave 0.3 V of gate amplitude under the stress limit. The case holds.
+     - The ladder is fed from a fixed level of at most 1.6 V, and the section study uses each
+       corner's real taps, temperature and swing, with stress as a bound.
+     - vco:spec:gain_ratio, vco:spec:stress
+   * - 2
+     - At ff with a 1.95 V board supply, bond wires and 2.4 mA of 170 MHz return current, the
+       die rails peak 7.7 mV over 1.95 V with no decoupling, 11.6 mV with 100 pF (a resonance
+       near 290 MHz with the wires) and 0.7 mV with 3 nF. A device whose terminals span the
+       rails can't meet the stress row. The case holds.
+     - No device has a terminal pair across the rails. M1 sits in its own deep n-well with its
+       body on its source, a fixed resistor sits above the trim switches, and the bank inputs
+       are divided on chip to just under VDD.
+     - vco:spec:stress
+   * - 3
+     - With 12 W=5 L=1 fingers at 170 MHz and 1 kOhm in the tune path, the varactor loads the
+       tank with 5.8 kOhm at 0.3 V tune, which lowers a start-up margin of 2.0 to 1.4. At
+       0.9 V tune the channel is depleted and the loss is small (182 kOhm). The case holds at
+       the low end of the tune range.
+     - vtune is decoupled on chip to vss by a MIM of at least ten times the varactor, the
+       datasheet states a largest tune source resistance, and every core bench drives vtune
+       and vbody through that resistance and their bond wires.
+     - vco:spec:startup, vco:spec:swing, vco:spec:gain_mid_low

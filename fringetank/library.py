@@ -1,0 +1,16 @@
+from fringetank.primitives.guardring import guardring
+from fringetank.primitives.varactor import varactor
+
+SETS = {
+    "guardring_small": (guardring, {"kind": "ptap", "inner_w": 5.0, "inner_h": 5.0, "width": 0.41}),
+    "guardring_medium": (guardring, {"kind": "ntap", "inner_w": 12.0, "inner_h": 8.0, "width": 0.41}),
+    "guardring_large": (guardring, {"kind": "ptap", "inner_w": 30.0, "inner_h": 20.0, "width": 0.83}),
+    "varactor_small": (varactor, {"w": 5.0, "l": 1.0, "nf": 4}),
+    "varactor_medium": (varactor, {"w": 5.0, "l": 1.0, "nf": 12}),
+    "varactor_large": (varactor, {"w": 5.0, "l": 1.0, "nf": 24}),
+}
+
+
+def build(name):
+    generator, params = SETS[name]
+    return generator(name, **params)

@@ -1,0 +1,79 @@
+# fringetank
+
+fringetank is a Python library of sky130A layout primitives for resonator oscillators, and the
+start of a 1.8 V Colpitts VCO core for FM biotelemetry at 174 to 216 MHz built only from them.
+Each primitive is a function of its parameters that returns a cell: shapes on named Magic
+layers, labelled ports, and the devices and nets of its schematic. The library writes a Magic
+Tcl script that draws the cell and an xschem symbol and schematic of the same circuit. Magic
+writes the layout, xschem writes the LVS netlist, and `signoff` judges both.
+
+## Set-up
+
+On a machine with the tools below, two commands do all the work:
+
+    make        # build every view and run the sign-off
+    make test   # unit tests, then `signoff run signoff/primitives.toml` whole
+
+`bash .ci/run` installs the Python package with its test extra (`pip install -e ".[test]"`),
+installs any missing system tool from Debian's packages, and calls `make test`. It prints
+signoff/pending last.
+
+## Tools the project needs
+
+| tool | use |
+|---|---|
+| Magic 8.3 | runs the generated Tcl and writes .mag and GDS |
+| xschem 3.4 | netlists the generated schematics for LVS and the benches |
+| ngspice 45 | operating-point probes of finger sizes, and the benches |
+| KLayout Python module | reads the GDS in the project's own layout checks |
+| sky130A under `$PDK_ROOT` | design rules, device models and xschem symbols |
+| `signoff` | the project's sign-off of DRC, LVS, extraction and the specification |
+
+Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that everything that failed is on signoff/pending.
+
+## Cells
+
+| cell | contents | ports |
+|---|---|---|
+| guardring_small | p-tap ring, 5 x 5 um opening, 0.41 um wide | tie |
+| guardring_medium | n-tap ring in an n-well ring, 12 x 8 um opening | tie |
+| guardring_large | p-tap ring, 30 x 20 um opening, 0.83 um wide | tie |
+| varactor_small | 4 nfet_01v8 fingers, W 5 um, L 1 um | gate, channel, body, vdd, vss |
+| varactor_medium | 12 fingers, W 5 um, L 1 um | gate, channel, body, vdd, vss |
+| varactor_large | 24 fingers, W 5 um, L 1 um | gate, channel, body, vdd, vss |
+
+A varactor's fingers share one diffusion with a shorted dummy at each end. Source and drain
+are channel. The isolated p-well inside the deep n-well is body, through a p-tap ring, the deep
+n-well is vdd, through an n-tap ring on the n-well ring, and a p-tap guard ring on vss encloses
+the whole cell.
+
+Design rules are in fringetank/tech/sky130.py with the kit's rule names, and tests/test_rules.py
+holds each value to the Magic tech file and the KLayout deck. Every generator refuses a
+parameter that breaks a rule, with the rule's name, before any file is written.
+
+The committed xschem views in cells/ are generated (`make cells`), and the [[rebuilt]] entries
+of signoff/primitives.toml hold them equal to a fresh build.
+
+## Finger sizes
+
+A finger size is probed with an ngspice operating point at tt, ss and ff before a drawer may
+use it (`make probes` rewrites fringetank/tech/probed.py). The plan reports that some
+nfet_01v8 bins of 1 and 2 um width at 0.8 to 1 um length stop ngspice with a negative Dsub.
+On this machine's kit and ngspice 45 those sizes ran clean on the combined library and on the
+ngspice library. The drawers still refuse any size that has not been probed.
+
+## Sign-off status
+
+`signoff run signoff/primitives.toml` ends in SIGNOFF OPEN. DRC (Magic's full rules and the
+KLayout deck) and extraction pass on all six cells, and LVS passes on the three varactors.
+signoff's LVS fails each guard ring with "the schematic holds no device", because a tap ring
+has none. That item stays open as a `tool:` row, and the project's ring-net check
+(fringetank/checks/ring_net.py, run by `make test`) stands in for it. The specification rows of
+the primitives stay pending until their benches are built.
+
+## Documents
+
+- doc/design_review.rst: the findings of both reviews of the plan and what covers each.
+- doc/core.rst: rules the core must meet once it is drawn.
+- tests/misses.md: test cases that fail and are kept, with their reasons.
