@@ -60,7 +60,8 @@ stays on signoff/pending until then.
        corner and inductor, and cheaper benches before the core joins CI. No corner, sample or
        row is dropped.
      - Step 6 times one run of each bench and records it in the README. The primitives'
-       sign-off, the only one in CI so far, takes seconds (see the README).
+       sign-off, the only one in CI so far, took 5.3 s on two cores at commit 93160ee
+       (README, Sign-off status).
    * - 7
      - After a bank code change the 4-unit bit's drain recharges with a time constant near
        0.5 us, so packed windows fail as unsettled.
@@ -85,8 +86,8 @@ Second review of the plan
 -------------------------
 
 A second reading of the plan and the specification raised three cases. Each was run as the
-shortest simulation that shows it, by ``python3 probes.py`` in doc/review2 (figures in
-doc/review2/results.txt). All three concern the core, which is not built yet, so each rule
+shortest simulation that shows it, by ``python3 probes.py`` in doc/review2 at commit 93160ee
+(figures in doc/review2/results.txt). All three concern the core, which is not built yet, so each rule
 below is written into the core's description (doc/core.rst) and each case is named on the
 pending rows that the core's benches will close.
 

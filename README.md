@@ -72,6 +72,11 @@ has none. That item stays open as a `tool:` row, and the project's ring-net chec
 (fringetank/checks/ring_net.py, run by `make test`) stands in for it. The specification rows of
 the primitives stay pending until their benches are built.
 
+At commit 93160ee, `signoff run signoff/primitives.toml` took 3.9 to 4.3 s of wall time over
+three runs on this 8-core machine, and 5.3 s with `taskset -c 0,1`. `bash .ci/run` on a fresh
+clone with an empty HOME took 14.8 s under `taskset -c 0,1`, with every package already
+installed.
+
 ## Documents
 
 - doc/design_review.rst: the findings of both reviews of the plan and what covers each.
