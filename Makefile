@@ -1,7 +1,9 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+RINGS = guardring_small guardring_medium guardring_large
+VARACTORS = varactor_small varactor_medium varactor_large
 
-.PHONY: all views cells probes signoff test clean
+.PHONY: all views cells probes rings signoff test clean
 
 all: views signoff
 
@@ -14,10 +16,18 @@ cells:
 probes:
 	$(PYTHON) -m fringetank.tech.probes
 
+# every cell is checked before the target fails
+rings: views
+	status=0; for cell in $(RINGS); do \
+		$(PYTHON) -m fringetank.checks.ring_net build/gds/$$cell.gds $$cell || status=1; \
+	done; \
+	$(PYTHON) -m fringetank.checks.guard_ring --net vss $(VARACTORS:%=build/gds/%.gds) || status=1; \
+	exit $$status
+
 signoff: views
 	$(SIGNOFF) run signoff/primitives.toml
 
-test: views
+test: rings
 	$(PYTHON) -m pytest -q
 	$(SIGNOFF) run signoff/primitives.toml
 

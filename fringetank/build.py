@@ -10,6 +10,7 @@ from fringetank.tech import sky130
 from fringetank.writers import magic, xschem
 
 ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
 
 
 def xschem_rc():
@@ -29,15 +30,29 @@ def run(command, log):
         raise SystemExit(f"{' '.join(map(str, command))} failed; see {log}")
 
 
-def netlist(name, schematic_dir, spice_dir, log_dir):
+def netlist(name, schematic_dir, spice_dir, log_dir, settings="set top_subckt 1; set lvs_netlist 1"):
     # xschem runs started together need $HOME/.xschem and an undo buffer in memory
     (Path(os.environ.get("HOME", "/tmp")) / ".xschem").mkdir(parents=True, exist_ok=True)
+    target = spice_dir / f"{name}.spice"
+    target.unlink(missing_ok=True)
     run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(xschem_rc()),
-         "--tcl", "set top_subckt 1; set lvs_netlist 1; set undo_type memory",
+         "--tcl", f"{settings}; set undo_type memory",
          "--netlist_path", str(spice_dir), "--netlist_filename", f"{name}.spice",
          str(schematic_dir / f"{name}.sch")], log_dir / f"{name}.xschem.log")
-    if not (spice_dir / f"{name}.spice").is_file():
+    if not target.is_file():
         raise SystemExit(f"xschem wrote no netlist for {name}")
+    # xschem netlists an unknown symbol as a comment and still exits 0
+    missing = [line for line in target.read_text().splitlines() if "IS MISSING" in line]
+    if missing:
+        raise SystemExit(f"{name}: xschem found no symbol for {missing[0].lstrip('* ')}")
+
+
+def bench_decks(cells_dir, build):
+    """Netlist every bench schematic into an ngspice deck, with the committed cell symbols."""
+    for schematic in sorted(BENCHES.glob("*.sch")):
+        netlist(schematic.stem, BENCHES, build / "benches", build / "log",
+                f"append XSCHEM_LIBRARY_PATH :{cells_dir}")
+        print(f"{schematic.stem}: bench deck written", flush=True)
 
 
 def layout(cell, build):
@@ -66,7 +81,7 @@ def main(argv=None):
     cells = [library.build(name) for name in names]
     build = ROOT / args.build
     cells_dir = ROOT / args.cells
-    for folder in ("tcl", "mag", "gds", "log", "xschem", "spice"):
+    for folder in ("tcl", "mag", "gds", "log", "xschem", "spice", "benches"):
         (build / folder).mkdir(parents=True, exist_ok=True)
 
     for cell in cells:
@@ -77,6 +92,7 @@ def main(argv=None):
         layout(cell, build)
         netlist(name, cells_dir, build / "spice", build / "log")
         print(f"{name}: layout, schematic and netlist written", flush=True)
+    bench_decks(cells_dir, build)
     return 0
 
 

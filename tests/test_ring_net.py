@@ -12,12 +12,8 @@ RINGS = ["guardring_small", "guardring_medium", "guardring_large"]
 
 
 @pytest.fixture(scope="session")
-def built_rings(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("rings")
-    result = subprocess.run([sys.executable, "-m", "fringetank.build", "--build", str(folder), *RINGS],
-                            cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return folder / "gds"
+def built_rings(built):
+    return built / "gds"
 
 
 def run_check(capsys, path, cell, label="tie"):

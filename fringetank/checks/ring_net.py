@@ -84,6 +84,15 @@ def holds(l2n, net, layer):
     return not l2n.shapes_of_net(net, layer, True).is_empty()
 
 
+def metal1_texts(layout, cell):
+    texts = []
+    for layer in MET1_LABELS:
+        index = layout.find_layer(*layer)
+        if index is not None:
+            texts += list(db.Texts(cell.begin_shapes_rec(index)).each())
+    return texts
+
+
 def check_net(layout, cell, label):
     l2n, layers, circuit = extract(layout, cell)
     nets = [net for net in circuit.each_net()
@@ -95,12 +104,7 @@ def check_net(layout, cell, label):
     if not holds(l2n, ring, layers["met1"]):
         raise RingFault("metal1 is not joined to the tap through licon, li and mcon")
 
-    # labels on metal1
-    texts = []
-    for layer in MET1_LABELS:
-        index = layout.find_layer(*layer)
-        if index is not None:
-            texts += list(db.Texts(cell.begin_shapes_rec(index)).each())
+    texts = metal1_texts(layout, cell)
     wanted = [text for text in texts if text.string == label]
     others = sorted({text.string for text in texts if text.string != label})
     if not wanted:

@@ -11,8 +11,8 @@ writes the layout, xschem writes the LVS netlist, and `signoff` judges both.
 
 On a machine with the tools below, two commands do all the work:
 
-    make        # build every view and run the sign-off
-    make test   # unit tests, then `signoff run signoff/primitives.toml` whole
+    make        # build every view and bench deck, and run the sign-off
+    make test   # ring checks, unit tests, then `signoff run signoff/primitives.toml` whole
 
 `bash .ci/run` installs the Python package with its test extra (`pip install -e ".[test]"`),
 installs any missing system tool from Debian's packages, and calls `make test`. It prints
@@ -25,7 +25,7 @@ signoff/pending last.
 | Magic 8.3 | runs the generated Tcl and writes .mag and GDS |
 | xschem 3.4 | netlists the generated schematics for LVS and the benches |
 | ngspice 45 | operating-point probes of finger sizes, and the benches |
-| KLayout Python module | reads the GDS in the project's own layout checks |
+| KLayout Python module | reads the GDS in the project's own ring checks |
 | sky130A under `$PDK_ROOT` | design rules, device models and xschem symbols |
 | `signoff` | the project's sign-off of DRC, LVS, extraction and the specification |
 
@@ -54,6 +54,55 @@ parameter that breaks a rule, with the rule's name, before any file is written.
 
 The committed xschem views in cells/ are generated (`make cells`), and the [[rebuilt]] entries
 of signoff/primitives.toml hold them equal to a fresh build.
+
+## Benches
+
+Benches are xschem schematics in benches/ with an ngspice control block. `make views` netlists
+each one into build/benches/NAME.spice against the committed cell symbols, and signoff runs the
+deck on Magic's extracted netlist at the seven corners of signoff/primitives.limits.toml.
+
+| bench | cell | analysis | prints | table |
+|---|---|---|---|---|
+| cv | varactor_medium | AC at 200 MHz, gate swept from -0.5 to 1.8 V with channel and body at 0 V and the deep n-well on vdd | ratio, c_max_ff, c_min_ff, c_inversion_ff, ratio_channel | cv_table.txt |
+
+cv.ratio is the largest over the smallest capacitance seen from the gate, with channel and body
+at AC ground. The table holds that curve (cgate, in F) and the capacitance seen from the
+channel with the gate and body at AC ground (cchannel), against the gate to channel voltage
+(vgc). The channel view is the one the core's tank sees, and the section study reads it. Each
+corner's table is left in build/signoff/primitives/spec/cv/CORNER/.
+
+tests/test_cv_bench.py runs the same deck on the schematic netlist at tt and 27 C and holds the
+capacitance at 1.8 V to a hand calculation within 15 percent. With the kit's toxe of 4.148 nm,
+Cox is 8.33 fF/um2, so 12 fingers of 5 by 1 um give 499.5 fF, and the overlap of 0.245 fF/um on
+each side adds 29.4 fF, for 528.9 fF in all. The schematic gives 490.3 fF and the extracted
+cell 502.9 fF at tt. Both lie under the hand figure, which takes the drawn length and the full
+oxide capacitance. The model's capacitance length is 20 nm shorter (dlc of 9.9 nm at each end),
+and its capmod 2 places the inversion charge below the surface, which lowers the oxide
+capacitance it sees.
+
+## Checks and faults
+
+| check | reads | judges |
+|---|---|---|
+| fringetank.checks.ring_net | the GDS of a guard-ring cell | a closed tap ring, one net from tap to metal1, the tie label on it |
+| fringetank.checks.guard_ring | the GDS of a varactor cell | every deep n-well lies inside a closed p-tap ring whose net carries a metal1 label (vss with `--net vss`) |
+
+`make rings` runs both on the built cells and fails if any cell fails. Each check prints one
+PASS or FAIL line a cell, and any error it cannot judge ends as FAIL.
+
+The fault guard_ring_gap (tests/faults/guard_ring_gap.patch) opens every ring that the ring
+generator draws at one corner. Its [[fault]] entry in signoff/primitives.toml rebuilds the views
+with the patch in a copy of the project and runs the guard-ring check on the three varactors,
+which must report the gap.
+
+## Analysis
+
+fringetank/analysis/fm.py holds equations 3 to 5 of A 1.48-mW Low-Phase-Noise Analog Frequency
+Modulator for Wireless Biotelemetry (Section II-A and Section III): the destination-SNR
+overestimate from the small-signal and large-signal gains, the figure of merit, and the Carson
+bandwidth. tests/test_fm.py holds each to the paper's figures (26.4 dB, -166.5 dBc/Hz,
+100.5 kHz). The functions take keyword arguments only, and refuse a non-positive input, a
+large-signal gain above the small-signal one, and an offset at or above the carrier.
 
 ## Finger sizes
 
