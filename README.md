@@ -118,12 +118,20 @@ ngspice library. The drawers still refuse any size that has not been probed.
 KLayout deck) and extraction pass on all six cells, and LVS passes on the three varactors.
 signoff's LVS fails each guard ring with "the schematic holds no device", because a tap ring
 has none. That item stays open as a `tool:` row, and the project's ring-net check
-(fringetank/checks/ring_net.py, run by `make test`) stands in for it. The specification rows of
-the primitives stay pending until their benches are built.
+(fringetank/checks/ring_net.py, run by `make test`) stands in for it. The cv bench meets the
+varactor_ratio row at every corner, and the guard_ring_gap fault is caught. The other
+specification rows of the primitives stay pending until their benches are built.
 
-At commit 93160ee, `signoff run signoff/primitives.toml` took 3.9 to 4.3 s of wall time over
-three runs on this 8-core machine, and 5.3 s with `taskset -c 0,1`. `bash .ci/run` on a fresh
-clone with an empty HOME took 14.8 s under `taskset -c 0,1`, with every package already
+At commit f13fe06, cv.ratio on the extracted varactor_medium was:
+
+| corner | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| ratio | 2.910 | 2.991 | 2.813 | 3.006 | 2.827 | 2.975 | 2.803 |
+| c_inversion_ff | 502.9 | 504.6 | 501.0 | 503.4 | 499.8 | 505.9 | 502.3 |
+
+At the same commit, `signoff run signoff/primitives.toml` took 8.6 to 9.4 s of wall time over
+three runs on this 8-core machine, and 11.0 to 11.1 s with `taskset -c 0,1`. `bash .ci/run` on a
+fresh clone with an empty HOME took 31.5 s under `taskset -c 0,1`, with every package already
 installed.
 
 ## Documents
