@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 RINGS = guardring_small guardring_medium guardring_large
 VARACTORS = varactor_small varactor_medium varactor_large
 
-.PHONY: all views cells probes rings signoff test clean
+.PHONY: all views cells probes rings guard signoff test clean
 
 all: views signoff
 
@@ -21,8 +21,12 @@ rings: views
 	status=0; for cell in $(RINGS); do \
 		$(PYTHON) -m fringetank.checks.ring_net build/gds/$$cell.gds $$cell || status=1; \
 	done; \
-	$(PYTHON) -m fringetank.checks.guard_ring --net vss $(VARACTORS:%=build/gds/%.gds) || status=1; \
+	$(MAKE) --no-print-directory guard || status=1; \
 	exit $$status
+
+# the guard rings of the varactors as built, without a rebuild
+guard:
+	$(PYTHON) -m fringetank.checks.guard_ring --net vss $(VARACTORS:%=build/gds/%.gds)
 
 signoff: views
 	$(SIGNOFF) run signoff/primitives.toml

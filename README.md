@@ -87,13 +87,13 @@ capacitance it sees.
 | fringetank.checks.ring_net | the GDS of a guard-ring cell | a closed tap ring, one net from tap to metal1, the tie label on it |
 | fringetank.checks.guard_ring | the GDS of a varactor cell | every deep n-well lies inside a closed p-tap ring whose net carries a metal1 label (vss with `--net vss`) |
 
-`make rings` runs both on the built cells and fails if any cell fails. Each check prints one
+`make rings` builds the views and runs both on every cell, and fails if any cell fails.
+`make guard` runs the guard-ring check alone on the varactors as built. Each check prints one
 PASS or FAIL line a cell, and any error it cannot judge ends as FAIL.
 
 The fault guard_ring_gap (tests/faults/guard_ring_gap.patch) opens every ring that the ring
 generator draws at one corner. Its [[fault]] entry in signoff/primitives.toml rebuilds the views
-with the patch in a copy of the project and runs the guard-ring check on the three varactors,
-which must report the gap.
+with the patch in a copy of the project and runs `make guard`, which must report the gap.
 
 ## Analysis
 
