@@ -31,3 +31,15 @@ Tune port
 - The datasheet states the largest source resistance allowed on vtune.
 - Every core bench drives vtune and vbody through that resistance and through the bond-wire
   model of the other pins.
+
+Bias current
+------------
+
+- The tail is fed from mirror and trim cells drawn by the library. The medium sets give a
+  reference of 20.6 to 39.4 uA at the default trim code over the seven corners in simulation,
+  and 1 to 8 of it at the mirror's output (see the README for the run).
+- ngspice holds the res_xhigh_po string flat over temperature (tests/misses.md), while the
+  kit's coefficients make it about 12 % higher at -20 C and 14 % lower at 85 C than at 27 C.
+  The core's current budget therefore takes the reference as about 18.5 uA at ss_cold and
+  about 46 uA at ff_hot, and the start-up margin at ss_cold and the supply row at ff_hot are
+  checked against those hand figures as well as the simulated ones.

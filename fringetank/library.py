@@ -1,4 +1,6 @@
 from fringetank.primitives.guardring import guardring
+from fringetank.primitives.mirror import mirror
+from fringetank.primitives.trim import trim
 from fringetank.primitives.varactor import varactor
 
 SETS = {
@@ -8,6 +10,12 @@ SETS = {
     "varactor_small": (varactor, {"w": 5.0, "l": 1.0, "nf": 4}),
     "varactor_medium": (varactor, {"w": 5.0, "l": 1.0, "nf": 12}),
     "varactor_large": (varactor, {"w": 5.0, "l": 1.0, "nf": 24}),
+    "mirror_small": (mirror, {"w": 5.0, "l": 1.0, "ratio": 4}),
+    "mirror_medium": (mirror, {"w": 5.0, "l": 2.0, "ratio": 8}),
+    "mirror_large": (mirror, {"w": 5.0, "l": 3.0, "ratio": 10}),
+    "trim_small": (trim, {"l": 1.5, "switch_nf": 4}),
+    "trim_medium": (trim, {"l": 2.5, "switch_nf": 8}),
+    "trim_large": (trim, {"l": 4.0, "switch_nf": 8}),
 }
 
 

@@ -20,6 +20,10 @@ SIZES = [
     ("nfet_01v8", 2.0, 0.8),
     ("nfet_01v8", 1.0, 1.0),
     ("nfet_01v8", 1.0, 0.8),
+    ("nfet_01v8", 5.0, 2.0),
+    ("nfet_01v8", 5.0, 3.0),
+    ("pfet_01v8", 5.0, 0.15),
+    ("pfet_01v8", 3.0, 0.15),
 ]
 PROCESSES = ["tt", "ss", "ff"]
 TABLE = Path(__file__).with_name("probed.py")

@@ -66,6 +66,20 @@ RULES = {
     "m1_over_mcon": Rule(0.03, "met1.4", "791_m1.4"),
     "m1_over_mcon_one_way": Rule(0.06, "met1.5", "m1.5"),
     "m1_area": Rule(0.083, "met1.6", "m1.6"),
+    # via1 as Magic draws it (cut plus its metal1 enclosure), and metal2
+    "via1_size": Rule(0.26, "via.1a"),
+    "m1_over_via1_one_way": Rule(0.03, "via.5a"),
+    "m2_over_via1_one_way": Rule(0.03, "met2.5"),
+    "m2_width": Rule(0.14, "met2.1", "m2.1"),
+    "m2_space": Rule(0.14, "met2.2", "m2.2"),
+    "m2_area": Rule(0.0676, "met2.6", "m2.6"),
+    # precision poly resistor and its contact heads
+    "xres_width": Rule(0.35, "P+ poly.1a"),
+    "xres_space": Rule(0.21, "poly.2"),
+    "xres_to_diff": Rule(0.48, "poly.9"),
+    "xres_to_poly": Rule(0.48, "poly.9"),
+    "xpc_width": Rule(0.35, "licon.1b"),
+    "xpc_length": Rule(2.16, "licon.1c"),
 }
 
 # Magic layer names used by the drawers
@@ -75,6 +89,7 @@ LAYERS = {
     "ndc", "pdc", "psc", "nsc",
     "poly", "pc",
     "li", "mcon", "m1",
+    "xres", "xpc", "via1", "m2",
 }
 
 # MODEL LIMITS

@@ -4,9 +4,9 @@ from fringetank.tech import sky130
 ORDER = [
     "dnwell", "nwell", "pwell",
     "ndiff", "pdiff", "psd", "nsd",
-    "poly",
-    "ndc", "pdc", "psc", "nsc", "pc",
-    "li", "mcon", "m1",
+    "poly", "xres",
+    "ndc", "pdc", "psc", "nsc", "pc", "xpc",
+    "li", "mcon", "m1", "via1", "m2",
 ]
 
 
@@ -49,7 +49,7 @@ def script(cell, mag_dir, gds_dir):
             raise ValueError(f"{cell.name}: port {port} has no label")
         for label in labels:
             lines.append(box(label.x0, label.y0, label.x1, label.y1))
-            lines.append(f"label {port} FreeSans 0.1um 0 0 0 c {label.layer}")
+            lines.append(f"label {{{port}}} FreeSans 0.1um 0 0 0 c {label.layer}")
             lines.append(f"port make {index}")
             lines.append("port use signal")
             lines.append("port class inout")

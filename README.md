@@ -42,11 +42,33 @@ that everything that failed is on signoff/pending.
 | varactor_small | 4 nfet_01v8 fingers, W 5 um, L 1 um | gate, channel, body, vdd, vss |
 | varactor_medium | 12 fingers, W 5 um, L 1 um | gate, channel, body, vdd, vss |
 | varactor_large | 24 fingers, W 5 um, L 1 um | gate, channel, body, vdd, vss |
+| mirror_small | nfet_01v8, 1 to 4, fingers of W 5 um, L 1 um | in, out, vss |
+| mirror_medium | 1 to 8, fingers of W 5 um, L 2 um | in, out, vss |
+| mirror_large | 1 to 10, fingers of W 5 um, L 3 um | in, out, vss |
+| trim_small | 13 res_xhigh_po_1p41 units of L 1.5 um, pfet_01v8 switches of 4 fingers, W 5 um, L 0.15 um | a, b, trim[0], trim[1], trim[2], vdd |
+| trim_medium | 13 units of L 2.5 um, switches of 8 fingers | a, b, trim[0], trim[1], trim[2], vdd |
+| trim_large | 13 units of L 4 um, switches of 8 fingers | a, b, trim[0], trim[1], trim[2], vdd |
 
 A varactor's fingers share one diffusion with a shorted dummy at each end. Source and drain
 are channel. The isolated p-well inside the deep n-well is body, through a p-tap ring, the deep
 n-well is vdd, through an n-tap ring on the n-well ring, and a p-tap guard ring on vss encloses
 the whole cell.
+
+A mirror unit is a pair of fingers on one drain column, between two source columns. The
+reference has one unit in each of the two rows and the output has ratio units, placed so that
+both centroids fall at the middle of the array (for an odd ratio the extra unit goes left in the
+first row and right in the second). Each row has a shorted dummy at both ends. The reference
+drains rise into the metal1 gate bar, the output drains rise through via1 to a metal2 bar above
+it, and the sources drop to a metal1 bar below the row. The two gate bars meet on a metal2 strap
+at the left, the two output bars on one at the right, and the source bars run out to the p-tap
+guard ring, which is vss.
+
+A trim string runs from a through one fixed unit, the 4, 2 and 1 unit bits and five fixed units
+to b. All units have the same size, so the bits are binary to the unit's own matching. Each bit
+has a pfet_01v8 bypass across it, and a low trim input turns it on. A set bit therefore puts
+its segment into the string. The fixed unit at a keeps every switch terminal off the supply.
+The units and switches share one n-well with an n-tap ring on vdd, which is also the resistors'
+body terminal. Note that Magic extracts no resistor over an n-well that has no tap.
 
 Design rules are in fringetank/tech/sky130.py with the kit's rule names, and tests/test_rules.py
 holds each value to the Magic tech file and the KLayout deck. Every generator refuses a
@@ -64,6 +86,8 @@ deck on Magic's extracted netlist at the seven corners of signoff/primitives.lim
 | bench | cell | analysis | prints | table |
 |---|---|---|---|---|
 | cv | varactor_medium | AC at 200 MHz, gate swept from -0.5 to 1.8 V with channel and body at 0 V and the deep n-well on vdd | ratio, c_max_ff, c_min_ff, c_inversion_ff, ratio_channel | cv_table.txt |
+| mirror | mirror_medium | DC, 30 uA into in, out swept from 0.3 to 1.2 V | error_pct, error_low_pct, error_high_pct, vgs, out_ua | none |
+| trim | trim_medium into mirror_medium | DC operating point at each of the eight codes, a on VDD, b into the mirror's diode, the mirror's output at 0.6 V | iref_ua, iout_ua, r_default_kohm; dnl_lsb and ratio from the post script | trim_table.txt |
 
 cv.ratio is the largest over the smallest capacitance seen from the gate, with channel and body
 at AC ground. The table holds that curve (cgate, in F) and the capacitance seen from the
@@ -79,6 +103,24 @@ cell 502.9 fF at tt. Both lie under the hand figure, which takes the drawn lengt
 oxide capacitance. The model's capacitance length is 20 nm shorter (dlc of 9.9 nm at each end),
 and its capmod 2 places the inversion charge below the surface, which lowers the oxide
 capacitance it sees.
+
+mirror.error_pct is the largest deviation of the output current from eight times the input over
+the sweep. The error is negative at 0.3 V, where the output device nears the edge of
+saturation, and positive at 1.2 V from channel-length modulation.
+
+The trim bench biases the string as the core does, so that the pfet switches see their real
+source voltages. The resistance at each code is (VDD - v(d))/i, where v(d) is the diode voltage,
+and trim_table.txt gives it (r_ohm) with the reference current (iref) and the mirrored current
+(iout). The post script `python3 -m fringetank.analysis.steps trim_table.txt r_ohm --ratio
+--codes 8` reads that table and prints dnl_lsb, the largest step error against the endpoint
+LSB, and ratio, the largest over the smallest resistance. It refuses a table with a missing,
+repeated or extra code, a field that is not a plain number, or a full scale that does not rise,
+and prints no figure then. The benches run at the default trim code, 4.
+
+tests/test_steps.py holds the step code to a hand-worked list and its refusal cases.
+tests/test_trim_bench.py holds the simulated string at tt to a hand calculation of one unit
+from the kit's model equations, and tests/test_mirror_bench.py holds the mirror's output to
+eight times its input.
 
 ## Checks and faults
 

@@ -4,7 +4,15 @@ Test cases that fail and are kept, and known gaps that have no case yet. None of
 
 ## Failing cases
 
-None at present.
+- tests/test_trim_bench.py::test_unit_follows_the_kit_temperature_coefficient (strict xfail).
+  ngspice applies no tc1 or tc2 to a resistor whose r is an equation (google/skywater-pdk issue
+  169, "ngspice does not apply tc1, tc2 to resistors with equation for r"), and the body of
+  sky130_fd_pr__res_xhigh_po is one. One unit reads 0.997 of its 27 C value at 85 C, where the
+  kit's coefficients give 0.868. Every temperature corner of the trim bench therefore misses the
+  string's drift. The trim ratio and step error are ratios of units and hardly move, but the
+  reference current does: from the coefficients alone, the string is about 12 % higher at -20 C
+  and 14 % lower at 85 C than the simulation has it. signoff supplies the models, so the benches
+  cannot correct it.
 
 ## Gaps without a case
 
@@ -34,3 +42,16 @@ The cv bench (benches/cv.sch) has these gaps:
 - the junctions of the isolated p-well and the deep n-well are not in the schematic or Magic's
   extracted netlist. The body and vdd are at AC ground in this bench, so neither curve would
   see them here.
+
+The step code (fringetank/analysis/steps.py) does not judge these:
+
+- a blank line inside a table, which it skips;
+- a figure that falls with code (a frequency, or the reference current), which it refuses as a
+  whole, so a bench that measures one must hand it over rising.
+
+The mirror and trim benches have these gaps:
+
+- they run without mismatch, so mirror.error_pct and trim.dnl_lsb are systematic figures only;
+- the mirror bench feeds 30 uA at every corner, while the string gives 20.6 to 39.4 uA at the
+  default code in simulation;
+- the trim bench's reference current carries the missing temperature drift named above.
