@@ -1,8 +1,11 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+from fringetank.tech import sky130
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -15,3 +18,22 @@ def built(tmp_path_factory):
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     return folder
+
+
+@pytest.fixture(scope="session")
+def bench_at_tt(built, tmp_path_factory):
+    """Run a bench deck on the schematic netlists at tt and 27 C; give its figures and folder."""
+
+    def run(name):
+        folder = tmp_path_factory.mktemp(name)
+        bench = (built / "benches" / f"{name}.spice").read_text().splitlines()
+        deck = [bench[0], f".lib {sky130.model_library()} tt", ".temp 27", ".param vdd=1.8", *bench[1:]]
+        (folder / f"{name}.sp").write_text("\n".join(deck) + "\n")
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                                timeout=600)
+        assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+        figures = dict((figure, float(value)) for figure, value in
+                       re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", result.stdout, re.MULTILINE))
+        return figures, folder
+
+    return run

@@ -1,5 +1,4 @@
 import re
-import subprocess
 
 import pytest
 
@@ -15,16 +14,9 @@ W, L, FINGERS = 5e-6, 1e-6, 12
 
 
 @pytest.fixture(scope="module")
-def tt_run(built, tmp_path_factory):
+def tt_run(bench_at_tt):
     """The cv bench deck on the schematic netlist of varactor_medium, at tt and 27 C."""
-    folder = tmp_path_factory.mktemp("cv")
-    bench = (built / "benches" / "cv.spice").read_text().splitlines()
-    deck = [bench[0], f".lib {sky130.model_library()} tt", ".temp 27", ".param vdd=1.8", *bench[1:]]
-    (folder / "cv.sp").write_text("\n".join(deck) + "\n")
-    run = subprocess.run(["ngspice", "-b", "cv.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    figures = dict((name, float(value)) for name, value in
-                   re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", run.stdout, re.MULTILINE))
+    figures, folder = bench_at_tt("cv")
     return figures, folder / "cv_table.txt"
 
 

@@ -1,25 +1,13 @@
-import re
-import subprocess
-
 import pytest
-
-from fringetank.tech import sky130
 
 RATIO = 8
 INPUT_UA = 30.0
 
 
 @pytest.fixture(scope="module")
-def tt_run(built, tmp_path_factory):
+def tt_run(bench_at_tt):
     """The mirror bench deck on the schematic netlist of mirror_medium, at tt and 27 C."""
-    folder = tmp_path_factory.mktemp("mirror")
-    bench = (built / "benches" / "mirror.spice").read_text().splitlines()
-    deck = [bench[0], f".lib {sky130.model_library()} tt", ".temp 27", ".param vdd=1.8", *bench[1:]]
-    (folder / "mirror.sp").write_text("\n".join(deck) + "\n")
-    run = subprocess.run(["ngspice", "-b", "mirror.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    return dict((name, float(value)) for name, value in
-                re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", run.stdout, re.MULTILINE))
+    return bench_at_tt("mirror")[0]
 
 
 def test_bench_prints_every_figure(tt_run):

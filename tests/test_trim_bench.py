@@ -39,17 +39,9 @@ SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "
 
 
 @pytest.fixture(scope="module")
-def tt_run(built, tmp_path_factory):
+def tt_run(bench_at_tt):
     """The trim bench deck on the schematic netlists of trim_medium and mirror_medium, at tt and 27 C."""
-    folder = tmp_path_factory.mktemp("trim")
-    bench = (built / "benches" / "trim.spice").read_text().splitlines()
-    deck = [bench[0], f".lib {sky130.model_library()} tt", ".temp 27", ".param vdd=1.8", *bench[1:]]
-    (folder / "trim.sp").write_text("\n".join(deck) + "\n")
-    run = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    figures = dict((name, float(value)) for name, value in
-                   re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", run.stdout, re.MULTILINE))
-    return figures, folder
+    return bench_at_tt("trim")
 
 
 def read_table(path):

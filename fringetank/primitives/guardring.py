@@ -9,6 +9,19 @@ def ring_width_min():
     return RULES["licon_size"].nm + 2 * RULES["tap_over_licon_one_way"].nm
 
 
+def ring_width(ring):
+    """A cell's ring width parameter in nm, refused off the grid or under licon.7."""
+    if not isinstance(ring, (int, float)) or isinstance(ring, bool):
+        raise ParameterError("ring", f"ring must be a number, not {ring!r}")
+    try:
+        ring_nm = nm(ring)
+    except ValueError as err:
+        raise ParameterError("grid", str(err)) from None
+    if ring_nm < ring_width_min():
+        raise ParameterError("licon.7", f"ring width {ring} um is under {ring_width_min() / 1000:.3f} um")
+    return ring_nm
+
+
 def nwell_margin(width):
     """N-well enclosure of an n-tap ring, grown where the ring alone would be under nwell.1."""
     margin = RULES["nwell_over_ntap"].nm

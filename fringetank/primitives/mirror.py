@@ -1,7 +1,7 @@
 from fringetank.cell import Cell, nm
 from fringetank.errors import ParameterError
 from fringetank.primitives.fingers import device_row
-from fringetank.primitives.guardring import draw_ring, ring_width_min
+from fringetank.primitives.guardring import draw_ring, ring_width
 
 ROW_SPACE = 1300   # second row above the first one's gate bar: poly.2 to the dummy pads, met1.2 to its bar
 STRAP = 260        # metal2 strap width, one via1
@@ -23,14 +23,7 @@ def mirror(name, w=5.0, l=2.0, ratio=8, dummies=1, ring=0.41, kit="sky130A"):
     """
     if not isinstance(ratio, int) or isinstance(ratio, bool) or ratio < 1:
         raise ParameterError("ratio", f"ratio must be a whole number of at least 1, not {ratio!r}")
-    if not isinstance(ring, (int, float)) or isinstance(ring, bool):
-        raise ParameterError("ring", f"ring must be a number, not {ring!r}")
-    try:
-        ring_nm = nm(ring)
-    except ValueError as err:
-        raise ParameterError("grid", str(err)) from None
-    if ring_nm < ring_width_min():
-        raise ParameterError("licon.7", f"ring width {ring} um is under {ring_width_min() / 1000:.3f} um")
+    ring_nm = ring_width(ring)
 
     cell = Cell(name, ports=["in", "out", "vss"],
                 params={"w": w, "l": l, "ratio": ratio, "dummies": dummies, "ring": ring})

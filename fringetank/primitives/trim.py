@@ -1,7 +1,7 @@
 from fringetank.cell import Cell, Device, nm
 from fringetank.errors import ParameterError
 from fringetank.primitives.fingers import device_row
-from fringetank.primitives.guardring import draw_ring, ring_width_min
+from fringetank.primitives.guardring import draw_ring, ring_width
 from fringetank.tech.sky130 import RULES
 
 WIDTHS = {1.41: "res_xhigh_po_1p41"}   # widths Magic extracts by name
@@ -17,7 +17,8 @@ BITS = (1, 2, 4)
 def check_trim(w, l, top, bottom, switch_w, switch_l, switch_nf, ring):
     if w not in WIDTHS:
         raise ParameterError("w", f"res_xhigh_po width {w!r} is not one of {sorted(WIDTHS)}")
-    for key, value in (("l", l), ("switch_w", switch_w), ("switch_l", switch_l), ("ring", ring)):
+    ring_width(ring)
+    for key, value in (("l", l), ("switch_w", switch_w), ("switch_l", switch_l)):
         if not isinstance(value, (int, float)) or isinstance(value, bool):
             raise ParameterError(key, f"{key} must be a number, not {value!r}")
     for key, value in (("top", top), ("bottom", bottom), ("switch_nf", switch_nf)):
@@ -27,13 +28,10 @@ def check_trim(w, l, top, bottom, switch_w, switch_l, switch_nf, ring):
         raise ParameterError("switch_nf", "a switch needs an even finger count, so that both ends go down")
     try:
         body = nm(l) - LENGTH_OFFSET
-        nm(ring)
     except ValueError as err:
         raise ParameterError("grid", str(err)) from None
     if body <= 0:
         raise ParameterError("l", f"a unit of length {l} um leaves no resistor body between its heads")
-    if nm(ring) < ring_width_min():
-        raise ParameterError("licon.7", f"ring width {ring} um is under {ring_width_min() / 1000:.3f} um")
 
 
 def trim(name, w=1.41, l=2.5, top=1, bottom=5, switch_w=5.0, switch_l=0.15, switch_nf=8, ring=0.41,

@@ -1,7 +1,7 @@
 from fringetank.cell import Cell, nm
 from fringetank.errors import ParameterError
 from fringetank.primitives.fingers import finger_row
-from fringetank.primitives.guardring import draw_ring, ring_width_min
+from fringetank.primitives.guardring import draw_ring, ring_width
 from fringetank.tech.sky130 import RULES
 
 ROW_TO_BODY = 600    # clears diff/tap.3, poly.5, li.3 and met1.2 with margin
@@ -18,14 +18,7 @@ def varactor(name, w=5.0, l=1.0, nf=12, ring=0.41, kit="sky130A"):
     through a p-tap ring, the deep n-well to vdd through an n-tap ring, and a p-tap guard
     ring on vss around the whole cell.
     """
-    if not isinstance(ring, (int, float)) or isinstance(ring, bool):
-        raise ParameterError("ring", f"ring must be a number, not {ring!r}")
-    try:
-        ring_nm = nm(ring)
-    except ValueError as err:
-        raise ParameterError("grid", str(err)) from None
-    if ring_nm < ring_width_min():
-        raise ParameterError("licon.7", f"ring width {ring} um is under {ring_width_min() / 1000:.3f} um")
+    ring_nm = ring_width(ring)
     row = finger_row(f"{name}_row", "nfet_01v8", w, l, nf, 1, kit=kit)
 
     cell = Cell(name, ports=["gate", "channel", "body", "vdd", "vss"],
