@@ -157,24 +157,45 @@ ngspice library. The drawers still refuse any size that has not been probed.
 ## Sign-off status
 
 `signoff run signoff/primitives.toml` ends in SIGNOFF OPEN. DRC (Magic's full rules and the
-KLayout deck) and extraction pass on all six cells, and LVS passes on the three varactors.
-signoff's LVS fails each guard ring with "the schematic holds no device", because a tap ring
-has none. That item stays open as a `tool:` row, and the project's ring-net check
-(fringetank/checks/ring_net.py, run by `make test`) stands in for it. The cv bench meets the
-varactor_ratio row at every corner, and the guard_ring_gap fault is caught. The other
-specification rows of the primitives stay pending until their benches are built.
+KLayout deck) and extraction pass on all twelve cells, and LVS passes on the varactors, mirrors
+and trim strings. signoff's LVS fails each guard ring with "the schematic holds no device",
+because a tap ring has none. That item stays open as a `tool:` row, and the project's ring-net
+check (fringetank/checks/ring_net.py, run by `make test`) stands in for it. The cv, mirror and
+trim benches meet their rows at every corner, and the guard_ring_gap fault is caught. The bank
+rows stay pending until the bank and its bench are built.
 
-At commit f13fe06, cv.ratio on the extracted varactor_medium was:
+At commit d25be64 (`bash .ci/run` on a fresh clone), the benches gave on the extracted cells:
 
 | corner | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| ratio | 2.910 | 2.991 | 2.813 | 3.006 | 2.827 | 2.975 | 2.803 |
-| c_inversion_ff | 502.9 | 504.6 | 501.0 | 503.4 | 499.8 | 505.9 | 502.3 |
+| cv.ratio | 2.910 | 2.991 | 2.813 | 3.006 | 2.827 | 2.975 | 2.803 |
+| mirror.error_pct | 3.57 | 3.91 | 3.38 | 4.00 | 3.46 | 3.82 | 3.29 |
+| trim.ratio | 2.140 | 2.140 | 2.140 | 2.134 | 2.136 | 2.141 | 2.141 |
+| trim.dnl_lsb | 0.085 | 0.097 | 0.076 | 0.164 | 0.101 | 0.074 | 0.065 |
+| trim.iref_ua | 29.0 | 28.5 | 29.7 | 20.6 | 21.9 | 38.0 | 39.4 |
+| trim.iout_ua | 230.4 | 225.4 | 236.4 | 163.1 | 173.9 | 301.4 | 313.0 |
+| trim.r_default_kohm | 37.78 | 37.82 | 37.65 | 43.75 | 43.38 | 32.11 | 32.00 |
 
-At the same commit, `signoff run signoff/primitives.toml` took 8.6 to 9.4 s of wall time over
-three runs on this 8-core machine, and 11.0 to 11.1 s with `taskset -c 0,1`. `bash .ci/run` on a
-fresh clone with an empty HOME took 31.5 s under `taskset -c 0,1`, with every package already
-installed.
+The worst corners are ff_hot for cv.ratio and ss_cold for the other three rows. The
+reference current is read at the default code, 4. Note that ngspice holds the string flat over
+temperature (tests/misses.md), so the temperature spread of the reference current above is
+too small.
+
+The trim codes at tt, ss_cold and ff_hot, from the same run's trim_table.txt:
+
+| code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| tt, kOhm | 22.74 | 26.38 | 30.16 | 33.77 | 37.78 | 41.33 | 45.16 | 48.65 |
+| tt, uA | 46.4 | 40.5 | 35.8 | 32.2 | 29.0 | 26.7 | 24.6 | 22.9 |
+| ss_cold, kOhm | 26.18 | 30.34 | 34.73 | 38.81 | 43.75 | 47.60 | 52.29 | 55.89 |
+| ss_cold, uA | 33.2 | 28.9 | 25.5 | 23.0 | 20.6 | 19.0 | 17.4 | 16.4 |
+| ff_hot, kOhm | 19.29 | 22.38 | 25.58 | 28.65 | 32.00 | 35.04 | 38.26 | 41.28 |
+| ff_hot, uA | 62.6 | 54.7 | 48.4 | 43.6 | 39.4 | 36.2 | 33.3 | 31.0 |
+
+`bash .ci/run` on that fresh clone, with an empty HOME and `taskset -c 0,1`, took 59.6 s with
+every package already installed (380 tests passed, 1 listed xfail). At the same commit,
+`signoff run signoff/primitives.toml` alone took 20.4 s with `taskset -c 0,1` (one run), against
+11.0 to 11.1 s for the six cells and one bench of commit f13fe06.
 
 ## Documents
 
