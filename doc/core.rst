@@ -43,3 +43,44 @@ Bias current
   The core's current budget therefore takes the reference as about 18.5 uA at ss_cold and
   about 46 uA at ff_hot, and the start-up margin at ss_cold and the supply row at ff_hot are
   checked against those hand figures as well as the simulated ones.
+
+Coarse bank
+-----------
+
+The bank is capbank (fringetank/primitives/capbank.py). The core takes its top port on the
+tank and its vss on the core's vss. The points below come from the bank's parameters and the
+bank bench; the figures are in the README with the run that made them.
+
+- Each bit is 1, 2 or 4 unit MIM capacitors from top to the drain of an nfet_01v8 switch
+  (24 fingers of W 5 um, L 0.15 um for each unit in the medium set). The MIM's top plate is on
+  top, on metal4, and its metal3 bottom plate on the drain, so that the bottom plate's
+  capacitance to the substrate is switched with the bit and does not add to the tank at code 0.
+- The pull-ups are 20, 10 and 6 res_xhigh_po_0p35 units of L 35 um (258 kOhm a unit at tt in
+  ngspice) from the mid-rail node to the drains of bits 0, 1 and 2. An off bit's Q is then
+  set by the pull-up and the drain's capacitance, and reads well over the on state's.
+- The bank's current returns through a vss plane on metal4 over the decaps, joined to a bus of
+  metal1 to metal3 under the switch rows, and the vss label sits on that plane at the bank's
+  middle. The core joins its vss there. The bank's Q is judged with wire resistance
+  (parasitics = "rc"), and where the core's vss meets the bank sets it: with 16 fingers a unit
+  and the label on the guard ring's corner, q_min at ss_hot was 9.4; with a metal1 and metal2
+  bus and the label at bit 2's middle it was 43.6, 59.6 with 24 fingers, and 37.8 with the
+  label at the bus's end nearest bit 0. The metal4 plane gives 69 (signoff sim runs on the
+  extracted cell at ss_hot while the bank was drawn, at no commit).
+- After a code change a drain recharges through its pull-up and its bit's capacitance, with a
+  time constant of about 4.0 us for bits 0 and 1 and 4.7 us for bit 2 (hand figures from the
+  unit's resistance, the MIM and about 0.1 pF of drain per unit, which C(0) of the bench at tt
+  implies). No bench changes the code
+  inside a run, and a channel change in the product waits some 20 us.
+- The mid-rail node comes from two dividers of two units each from vdd to vss, about 7 uA at
+  1.8 V in all. It is decoupled to vss by a unit MIM. At code 7 the pull-ups of the three on bits
+  load it to about 66 mV under VDD/2, by hand 2 VDD/(4 + 1/20 + 1/10 + 1/6); the bench prints
+  the figure (mid_sag_mv).
+- Each bank input reaches its gate through 1 unit, with 11 units from the gate to vss, so a
+  gate sees 11/12 of the input: 1.49 V at 1.62 V and 1.79 V at 1.95 V. A set bit draws about
+  0.6 uA. Each gate has a unit MIM to vss, so that an off gate follows its drain by about
+  0.1 V peak to peak at 1 Vpp on top (gate_ripple_mv) and not by the 0.29 V of the review's
+  finding 17.
+- With 1 Vpp on top at code 0 the off drains swing about their mid-rail level by the share
+  1 - C(0)/C(7) of the swing. The bench reads the largest |Vgd| and |Vbd| of the off switches
+  and the largest forward drain bias. The core's code-0 swing stays under about 1.8 Vpp at ff
+  (finding 17), and the osc bench judges the stress and forward rows on the whole core.

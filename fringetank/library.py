@@ -1,3 +1,4 @@
+from fringetank.primitives.capbank import capbank
 from fringetank.primitives.guardring import guardring
 from fringetank.primitives.mirror import mirror
 from fringetank.primitives.trim import trim
@@ -16,6 +17,9 @@ SETS = {
     "trim_small": (trim, {"l": 1.5, "switch_nf": 4}),
     "trim_medium": (trim, {"l": 2.5, "switch_nf": 8}),
     "trim_large": (trim, {"l": 4.0, "switch_nf": 8}),
+    "capbank_small": (capbank, {"unit": 13.0, "switch_nf": 14}),
+    "capbank_medium": (capbank, {"unit": 18.0, "switch_nf": 24}),
+    "capbank_large": (capbank, {"unit": 24.0, "switch_nf": 42}),
 }
 
 

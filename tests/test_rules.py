@@ -17,7 +17,11 @@ def klayout_messages():
     return dict(re.findall(r'\.output\("([^"]+)",\s*"([^"]+)"\)', text))
 
 
-@pytest.mark.parametrize("key", sorted(sky130.RULES))
+def test_every_rule_names_a_source():
+    assert all(rule.magic or rule.klayout for rule in sky130.RULES.values())
+
+
+@pytest.mark.parametrize("key", sorted(k for k, r in sky130.RULES.items() if r.magic))
 def test_rule_matches_magic_tech_file(key):
     rule = sky130.RULES[key]
     wanted = {str(round(rule.value_um * 1000)), str(round(rule.value_um * 1_000_000)), f"{rule.value_um}um"}

@@ -51,8 +51,12 @@ def frame(cell, layer, x0, y0, x1, y1, width):
     cell.add(layer, x1, y0, x1 + width, y1)
 
 
-def draw_ring(cell, kind, x0, y0, x1, y1, width, net):
-    """Draw a tap ring with contacts to metal1 around the opening; return its outer edge."""
+def draw_ring(cell, kind, x0, y0, x1, y1, width, net, label=True):
+    """Draw a tap ring with contacts to metal1 around the opening; return its outer edge.
+
+    The ring's corner carries the net's port label unless label is False (the cell labels the
+    net where its current leaves).
+    """
     check_ring(kind, x1 - x0, y1 - y0, width)
     tap, contact = KINDS[kind]
     licon = RULES["licon_size"].nm
@@ -72,10 +76,28 @@ def draw_ring(cell, kind, x0, y0, x1, y1, width, net):
     if kind == "ntap":
         margin = nwell_margin(width)
         frame(cell, "nwell", x0 + margin, y0 + margin, x1 - margin, y1 - margin, width + 2 * margin)
-    if net in cell.ports:
+    if label and net in cell.ports:
         cell.label(net, "m1", cx0 - m1_over, cy0 - m1_over, cx0 + licon + m1_over, cy0 + licon + m1_over)
     outer = width + (nwell_margin(width) if kind == "ntap" else 0)
     return x0 - outer, y0 - outer, x1 + outer, y1 + outer
+
+
+def tap_strip(cell, kind, x0, x1, y0, width):
+    """A straight tap strip from x0 to x1 with contacts up to metal1; returns its metal1 box."""
+    tap, contact = KINDS[kind]
+    licon = RULES["licon_size"].nm
+    li_over = RULES["li_over_licon_one_way"].nm
+    m1_over = RULES["m1_over_mcon_one_way"].nm
+    inset = (width - licon) // 2
+    inset -= inset % 5
+    cy0, cy1 = y0 + inset, y0 + inset + licon
+    cell.add(tap, x0, y0, x1, y0 + width)
+    cell.add(contact, x0 + inset, cy0, x1 - inset, cy1)
+    cell.add("li", x0 + inset - li_over, cy0, x1 - inset + li_over, cy1)
+    cell.add("mcon", x0 + inset, cy0, x1 - inset, cy1)
+    box = (x0 + inset - m1_over, cy0 - RULES["m1_over_mcon"].nm, x1 - inset + m1_over, cy1 + RULES["m1_over_mcon"].nm)
+    cell.add("m1", *box)
+    return box
 
 
 def guardring(name, kind="ptap", inner_w=5.0, inner_h=5.0, width=0.41, kit="sky130A"):

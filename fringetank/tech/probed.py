@@ -6,6 +6,7 @@ PROBED = {
     ('nfet_01v8', 2.0, 0.8): {'tt': 'ok', 'ss': 'ok', 'ff': 'ok'},
     ('nfet_01v8', 2.0, 1.0): {'tt': 'ok', 'ss': 'ok', 'ff': 'ok'},
     ('nfet_01v8', 3.0, 1.0): {'tt': 'ok', 'ss': 'ok', 'ff': 'ok'},
+    ('nfet_01v8', 5.0, 0.15): {'tt': 'ok', 'ss': 'ok', 'ff': 'ok'},
     ('nfet_01v8', 5.0, 0.5): {'tt': 'ok', 'ss': 'ok', 'ff': 'ok'},
     ('nfet_01v8', 5.0, 1.0): {'tt': 'ok', 'ss': 'ok', 'ff': 'ok'},
     ('nfet_01v8', 5.0, 1.5): {'tt': 'ok', 'ss': 'ok', 'ff': 'ok'},

@@ -10,7 +10,7 @@ KIT = "sky130A"
 @dataclass(frozen=True)
 class Rule:
     value_um: float
-    magic: str  # rule name in the Magic tech file's message
+    magic: str  # rule name in the Magic tech file's message, "" where only the KLayout deck has it
     klayout: str = ""  # rule name in the KLayout deck, where it has the rule
 
     @property
@@ -73,6 +73,27 @@ RULES = {
     "m2_width": Rule(0.14, "met2.1", "m2.1"),
     "m2_space": Rule(0.14, "met2.2", "m2.2"),
     "m2_area": Rule(0.0676, "met2.6", "m2.6"),
+    # via2 as Magic draws it, metal3 and metal4
+    "via2_size": Rule(0.28, "via2.1a"),
+    "m2_over_via2_one_way": Rule(0.045, "via2.4a"),
+    "m3_over_via2": Rule(0.025, "met3.4"),
+    "m3_width": Rule(0.3, "met3.1", "m3.1"),
+    "m3_space": Rule(0.3, "met3.2", "m3.2"),
+    "m3_wide_space": Rule(0.4, "met3.3d", "m3.3cd"),
+    "via3_size": Rule(0.32, "via3.1"),
+    "m3_over_via3_one_way": Rule(0.03, "via3.5"),
+    "m4_over_via3": Rule(0.005, "met4.3"),
+    "m4_width": Rule(0.3, "met4.1"),
+    "m4_space": Rule(0.3, "met4.2"),
+    # MIM capacitor: capm on metal3, its contact up to metal4
+    "mimcap_width": Rule(1.0, "capm.1", "capm.1"),
+    "mimcap_space": Rule(0.84, "capm.2a", "capm.2a"),
+    "bottom_plate_space": Rule(1.2, "", "capm.2b"),
+    "m3_over_mimcap": Rule(0.14, "capm.3", "capm.3"),
+    "mimcap_over_mimcc": Rule(0.08, "capm.4"),
+    "mimcc_size": Rule(0.32, "via3.1"),
+    "mimcap_to_via2": Rule(0.1, "capm.8"),
+    "mimcap_to_m3": Rule(1.34, "capm.11"),
     # precision poly resistor and its contact heads
     "xres_width": Rule(0.35, "P+ poly.1a"),
     "xres_space": Rule(0.21, "poly.2"),
@@ -90,6 +111,7 @@ LAYERS = {
     "poly", "pc",
     "li", "mcon", "m1",
     "xres", "xpc", "via1", "m2",
+    "via2", "m3", "via3", "m4", "mimcap", "mimcc",
 }
 
 # MODEL LIMITS

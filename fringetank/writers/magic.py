@@ -7,6 +7,7 @@ ORDER = [
     "poly", "xres",
     "ndc", "pdc", "psc", "nsc", "pc", "xpc",
     "li", "mcon", "m1", "via1", "m2",
+    "m3", "via2", "m4", "via3", "mimcap", "mimcc",
 ]
 
 

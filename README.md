@@ -48,6 +48,9 @@ that everything that failed is on signoff/pending.
 | trim_small | 13 res_xhigh_po_1p41 units of L 1.5 um, pfet_01v8 switches of 4 fingers, W 5 um, L 0.15 um | a, b, trim[0], trim[1], trim[2], vdd |
 | trim_medium | 13 units of L 2.5 um, switches of 8 fingers | a, b, trim[0], trim[1], trim[2], vdd |
 | trim_large | 13 units of L 4 um, switches of 8 fingers | a, b, trim[0], trim[1], trim[2], vdd |
+| capbank_small | 3 bits of 1, 2 and 4 cap_mim_m3_1 units of 13 x 13 um, nfet_01v8 switches of 14 fingers (W 5 um, L 0.15 um) a unit, res_xhigh_po_0p35 pull-ups, mid-rail and gate dividers | top, bank[0], bank[1], bank[2], vdd, vss |
+| capbank_medium | units of 18 x 18 um (about 0.66 pF, 4.6 pF in all), switches of 24 fingers a unit | top, bank[0], bank[1], bank[2], vdd, vss |
+| capbank_large | units of 24 x 24 um, switches of 42 fingers a unit | top, bank[0], bank[1], bank[2], vdd, vss |
 
 A varactor's fingers share one diffusion with a shorted dummy at each end. Source and drain
 are channel. The isolated p-well inside the deep n-well is body, through a p-tap ring, the deep
@@ -70,6 +73,20 @@ its segment into the string. The fixed unit at a keeps every switch terminal off
 The units and switches share one n-well with an n-tap ring on vdd, which is also the resistors'
 body terminal. Note that Magic extracts no resistor over an n-well that has no tap.
 
+A bank bit is its units from top to the drain of its switch, whose source and body are vss.
+The MIMs' top plates are joined on metal4 (top) and each bit's bottom plates share one metal3
+plate that drops through via2 onto its switch's drain bar. An off drain is held at a mid-rail
+node through a pull-up of 20, 10 or 6 res_xhigh_po_0p35 units of L 35 um, and two dividers of
+two units from vdd to vss make that node. Each bank input reaches its switch gate through one
+unit, with eleven units from the gate to vss. The mid-rail node and each gate have a unit MIM
+to vss. The resistors lie on the substrate (body vss). The switches' sources drop into a bus of
+metal1 to metal3 under the switch rows, joined by via3 to the metal4 plane over the decaps,
+which carries the vss label, so that the bank's current returns through wide metal. A p-tap
+strip in that bus keeps every n-diffusion within 15 um of a tap, and a p-tap guard ring on vss
+encloses the cell. The banks are extracted with wire resistance (parasitics = "rc"), because
+the Q of the bank depends on it (doc/core.rst).
+No MOS device has a terminal on vdd. doc/core.rst gives the bank's currents and time constants.
+
 Design rules are in fringetank/tech/sky130.py with the kit's rule names, and tests/test_rules.py
 holds each value to the Magic tech file and the KLayout deck. Every generator refuses a
 parameter that breaks a rule, with the rule's name, before any file is written.
@@ -87,6 +104,7 @@ deck on Magic's extracted netlist at the seven corners of signoff/primitives.lim
 |---|---|---|---|---|
 | cv | varactor_medium | AC at 200 MHz, gate swept from -0.5 to 1.8 V with channel and body at 0 V and the deep n-well on vdd | ratio, c_max_ff, c_min_ff, c_inversion_ff, ratio_channel | cv_table.txt |
 | mirror | mirror_medium | DC, 30 uA into in, out swept from 0.3 to 1.2 V | error_pct, error_low_pct, error_high_pct, vgs, out_ua | none |
+| bank | capbank_medium | an operating point and AC at 200 MHz from top at each of the eight codes; a transient of 12 cycles at code 0 with 0.5 V of 200 MHz on top | q_min, c_unit_ff, lsb_ff, mid_sag_mv, vgd_max_v, vbd_max_v, forward_max_v, gate_ripple_mv; dnl_lsb from the post script | bank_table.txt |
 | trim | trim_medium into mirror_medium | DC operating point at each of the eight codes, a on VDD, b into the mirror's diode, the mirror's output at 0.6 V | iref_ua, iout_ua, r_default_kohm; dnl_lsb and ratio from the post script | trim_table.txt |
 
 cv.ratio is the largest over the smallest capacitance seen from the gate, with channel and body
@@ -116,6 +134,24 @@ and trim_table.txt gives it (r_ohm) with the reference current (iref) and the mi
 LSB, and ratio, the largest over the smallest resistance. It refuses a table with a missing,
 repeated or extra code, a field that is not a plain number, or a full scale that does not rise,
 and prints no figure then. The benches run at the default trim code, 4.
+
+The bank bench drives top with 1 V of AC, with vdd and the bank inputs at AC ground, and takes
+the bank's capacitance (c_ff) and Q (imaginary over real admittance, q) at each code into
+bank_table.txt, with the mid-rail level (mid_v) of each code's operating point. q_min is the
+least Q over the codes. The post script `python3 -m fringetank.analysis.steps bank_table.txt
+c_ff --codes 8` is the trim bench's step code and prints dnl_lsb. c_unit_ff is C(7)/7 and
+lsb_ff is (C(7) - C(0))/7. The transient runs at code 0 from the operating point for 12 cycles
+of 100 steps and reads the off switches over the last 6: vgd_max_v and vbd_max_v are the
+largest |Vgd| and |Vbd| (body on vss) of the three switches, forward_max_v the largest forward
+drain junction bias (negative while reverse-biased), and gate_ripple_mv the peak to peak of
+bit 2's gate.
+
+tests/test_bank_bench.py runs the deck on the schematic netlist at tt. It holds c_unit_ff to
+the kit's MIM model by hand (2 fF/um2 of area and 0.15 fF/um of perimeter, 658.8 fF for
+18 x 18 um) within 2 percent, mid_sag_mv to the divider's hand figure at code 7 (66.0 mV)
+within 10 percent, vbd_max_v and forward_max_v to the mid-rail level and the coupling share
+1 - C(0)/C(7) within 30 mV, and gate_ripple_mv to a separate AC run of the same deck within
+10 percent.
 
 tests/test_steps.py holds the step code to a hand-worked list and its refusal cases.
 tests/test_trim_bench.py holds the simulated string at tt to a hand calculation of one unit
@@ -157,12 +193,13 @@ ngspice library. The drawers still refuse any size that has not been probed.
 ## Sign-off status
 
 `signoff run signoff/primitives.toml` ends in SIGNOFF OPEN. DRC (Magic's full rules and the
-KLayout deck) and extraction pass on all twelve cells, and LVS passes on the varactors, mirrors
-and trim strings. signoff's LVS fails each guard ring with "the schematic holds no device",
+KLayout deck) and extraction pass on all fifteen cells, and LVS passes on the varactors,
+mirrors, trim strings and banks. signoff's LVS fails each guard ring with "the schematic holds no device",
 because a tap ring has none. That item stays open as a `tool:` row, and the project's ring-net
-check (fringetank/checks/ring_net.py, run by `make test`) stands in for it. The cv, mirror and
-trim benches meet their rows at every corner, and the guard_ring_gap fault is caught. The bank
-rows stay pending until the bank and its bench are built.
+check (fringetank/checks/ring_net.py, run by `make test`) stands in for it. The cv, mirror, trim and
+bank benches meet their rows at every corner, and the guard_ring_gap fault is caught. The bank
+bench meets both bank rows at every corner, so every row of the specification's primitives
+part is met.
 
 At commit d25be64 (`bash .ci/run` on a fresh clone), the benches gave on the extracted cells:
 
@@ -200,5 +237,5 @@ every package already installed (380 tests passed, 1 listed xfail). At the same 
 ## Documents
 
 - doc/design_review.rst: the findings of both reviews of the plan and what covers each.
-- doc/core.rst: rules the core must meet once it is drawn.
+- doc/core.rst: rules the core must meet once it is drawn, and the coarse bank's currents and time constants.
 - tests/misses.md: test cases that fail and are kept, with their reasons.

@@ -55,3 +55,19 @@ The mirror and trim benches have these gaps:
 - the mirror bench feeds 30 uA at every corner, while the string gives 20.6 to 39.4 uA at the
   default code in simulation;
 - the trim bench's reference current carries the missing temperature drift named above.
+
+The bank and its bench (fringetank/primitives/capbank.py, benches/bank.sch) leave these out:
+
+- mismatch: the bench runs the seven corners with no mismatch samples, so the spread of the
+  units (and so of the step error) is not simulated here;
+- the stress transient runs at code 0 with 1 Vpp on top only; the core's real swing, up to
+  about 1.8 Vpp at code 0, is judged by the osc bench on the whole core;
+- temperature of the resistors: ngspice holds res_xhigh_po flat over temperature (the failing
+  case above), so the pull-ups, the divider currents and the gate dividers' time constants do
+  not move with temperature in the bench. The mid-rail and gate levels are ratios of units and
+  hold; an off bit's Q, which the pull-up sets, is read at 27 C values at every corner;
+- where vss and top are joined: the Q figure holds for a core that joins vss at the bank's
+  metal4 label and top on its metal4 bar; joined elsewhere, the wire resistance differs
+  (doc/core.rst lists the trial figures);
+- tests/test_capbank.py::test_every_switch_diffusion_near_a_p_tap takes the larger of the two
+  axis gaps, which is under the true distance on a diagonal; DRC's LU.2 judges the distance.
