@@ -73,7 +73,7 @@ bank bench; the figures are in the README with the run that made them.
   inside a run, and a channel change in the product waits some 20 us.
 - The mid-rail node comes from two dividers of two units each from vdd to vss, about 7 uA at
   1.8 V in all. It is decoupled to vss by a unit MIM. At code 7 the pull-ups of the three on bits
-  load it to about 66 mV under VDD/2, by hand 2 VDD/(4 + 1/20 + 1/10 + 1/6); the bench prints
+  load it to about 66 mV under VDD/2, from the hand formula 2 VDD/(4 + 1/20 + 1/10 + 1/6); the bench prints
   the figure (mid_sag_mv).
 - Each bank input reaches its gate through 1 unit, with 11 units from the gate to vss, so a
   gate sees 11/12 of the input: 1.49 V at 1.62 V and 1.79 V at 1.95 V. A set bit draws about

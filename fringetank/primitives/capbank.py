@@ -14,10 +14,10 @@ STUB_PAD = 320       # metal1 pad under a via1 above a head
 BUS_H = 600          # mid-rail bus on metal3
 VIA2_PAD = 370       # metal2 pad under a via2: via2.4a on every side
 PLATE_TAB = 550      # a decap plate's metal3 below its capm, for the via2 of its node
-ROW_GAP = 1200       # from the decap row's top plate to the switch rows' lowest shapes
+ROW_GAP = 1200       # from the decap row's top plate to the vss bus under the switch rows
 BANK_GAP = 700       # from the drain bars to the bank capacitors: capm.8 with margin
 TOP_BAR = 1500       # metal4 above the bank capacitors that joins their top plates
-ISLAND = 3000        # column at the left for the vss stack from metal4 down to metal1
+ISLAND = 3000        # column at the left for a second vss tie, from the decaps' metal4 down to the ring
 VSS_BUS = 6000       # metal1 to metal4 under the switch rows, where the bank's current returns;
                      # its p-tap strip keeps the switches within 15 um of a tap (LU.2)
 NECK = 400           # from the wide bus to the rows' source bars
@@ -112,7 +112,7 @@ def mim(cell, x0, y0, size):
     cell.add("mimcc", x0 + 200, y0 + 200, x0 + size - 200, y0 + size - 200)
 
 
-def capbank(name, unit=18.0, gap=2.0, switch_nf=16, switch_w=5.0, switch_l=0.15, res_l=35.0,
+def capbank(name, unit=18.0, gap=2.0, switch_nf=24, switch_w=5.0, switch_l=0.15, res_l=35.0,
             pullup=(20, 10, 6), divider=(1, 11), ring=0.41, kit="sky130A"):
     """Switched MIM coarse bank: 3 bits of 1, 2 and 4 unit capacitors from top to nfet switches.
 
@@ -204,7 +204,7 @@ def capbank(name, unit=18.0, gap=2.0, switch_nf=16, switch_w=5.0, switch_l=0.15,
     ix = edges[0] - 2500
     cell.add("m4", ix, y_c, decaps[-1][1], y_c + size)
 
-    # VSS STACK at the left: metal4 to metal3 island to metal2 to metal1
+    # SECOND VSS TIE at the left: metal4 to a metal3 island, metal2 and metal1 to the ring
     via, via3 = RULES["via2_size"].nm, RULES["via3_size"].nm
     island_y = y_c + size // 2
     cell.add("m3", ix, island_y - 400, ix + 1500, island_y + 400)

@@ -147,7 +147,7 @@ drain junction bias (negative while reverse-biased), and gate_ripple_mv the peak
 bit 2's gate.
 
 tests/test_bank_bench.py runs the deck on the schematic netlist at tt. It holds c_unit_ff to
-the kit's MIM model by hand (2 fF/um2 of area and 0.15 fF/um of perimeter, 658.8 fF for
+the kit's MIM model with a hand calculation (2 fF/um2 of area and 0.15 fF/um of perimeter, 658.8 fF for
 18 x 18 um) within 2 percent, mid_sag_mv to the divider's hand figure at code 7 (66.0 mV)
 within 10 percent, vbd_max_v and forward_max_v to the mid-rail level and the coupling share
 1 - C(0)/C(7) within 30 mV, and gate_ripple_mv to a separate AC run of the same deck within
@@ -229,7 +229,36 @@ The trim codes at tt, ss_cold and ff_hot, from the same run's trim_table.txt:
 | ff_hot, kOhm | 19.29 | 22.38 | 25.58 | 28.65 | 32.00 | 35.04 | 38.26 | 41.28 |
 | ff_hot, uA | 62.6 | 54.7 | 48.4 | 43.6 | 39.4 | 36.2 | 33.3 | 31.0 |
 
-`bash .ci/run` on that fresh clone, with an empty HOME and `taskset -c 0,1`, took 59.6 s with
+At commit d08dfb9 (`bash .ci/run` on a fresh clone), the bank bench gave on the extracted
+capbank_medium, with wire resistance:
+
+| corner | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| bank.q_min | 97.5 | 107.2 | 88.6 | 82.1 | 69.2 | 134.5 | 99.6 |
+| bank.dnl_lsb | 0.0237 | 0.0236 | 0.0238 | 0.0205 | 0.0206 | 0.0274 | 0.0275 |
+| bank.c_unit_ff | 692.2 | 692.2 | 692.1 | 775.6 | 775.5 | 613.6 | 613.6 |
+| bank.lsb_ff | 606.5 | 606.8 | 606.2 | 684.7 | 684.1 | 533.6 | 533.2 |
+| bank.mid_sag_mv | 65.6 | 65.6 | 65.6 | 59.1 | 59.1 | 71.0 | 71.0 |
+| bank.vgd_max_v | 1.319 | 1.319 | 1.312 | 1.235 | 1.231 | 1.388 | 1.371 |
+| bank.vbd_max_v | 1.342 | 1.342 | 1.334 | 1.255 | 1.251 | 1.414 | 1.395 |
+| bank.forward_max_v | -0.461 | -0.461 | -0.453 | -0.368 | -0.365 | -0.539 | -0.520 |
+| bank.gate_ripple_mv | 102.6 | 102.6 | 102.4 | 93.9 | 93.8 | 111.9 | 111.6 |
+
+The worst Q is at ss_hot (69.2, at code 7) and the worst step error at ff_hot (0.0275 LSB). The
+off switches' voltages are read at code 0 with 1 Vpp on top; the largest |Vgd| (1.388 V) and
+|Vbd| (1.414 V) are at ff_cold, and no drain junction is forward-biased at any corner (the
+least reverse bias is 0.365 V, at ss_hot). The schematic netlist at tt (the deck of
+tests/test_bank_bench.py, run once more with ngspice at d08dfb9) gives c_unit_ff 658.81 fF
+against the hand figure of 658.8 fF, mid_sag_mv 65.6 against 66.0 mV, vbd_max_v 1.347 V
+against 1.345 V from the mid-rail level and the coupling share, and q_min 147.2, so the
+extracted wiring takes about a third of the Q at tt.
+
+`bash .ci/run` on a fresh clone at d08dfb9, with an empty HOME and `taskset -c 0,1`, took
+9 min 12 s (469 tests passed, 1 listed xfail). signoff's spec check took 466 s of it, nearly
+all in the bank bench, whose extracted netlist with wire resistance holds about 15,000
+resistors (each corner's run took 68 to 108 s on one core while the bank was drawn).
+
+`bash .ci/run` at d25be64, with an empty HOME and `taskset -c 0,1`, took 59.6 s with
 every package already installed (380 tests passed, 1 listed xfail). At the same commit,
 `signoff run signoff/primitives.toml` alone took 20.4 s with `taskset -c 0,1` (one run), against
 11.0 to 11.1 s for the six cells and one bench of commit f13fe06.
