@@ -2,6 +2,7 @@ from fringetank.cell import Cell, Device, nm
 from fringetank.errors import ParameterError
 from fringetank.primitives.fingers import device_row
 from fringetank.primitives.guardring import draw_ring, ring_width, tap_strip
+from fringetank.primitives.resistor import poly_unit
 from fringetank.tech.sky130 import RULES
 
 BITS = (1, 2, 4)
@@ -58,15 +59,7 @@ def check_capbank(unit, gap, switch_nf, res_l, pullup, divider, ring):
 
 def resistor(cell, left, length, nets, index):
     """One res_xhigh_po_0p35 unit with its heads; nets = (bottom head, top head)."""
-    head = RULES["xpc_length"].nm
-    body = length - LENGTH_OFFSET
-    right = left + RES_W
-    cell.add("xres", left, head, right, head + body)
-    for y0 in (0, head + body):
-        cell.add("xpc", left, y0, right, y0 + head)
-        cell.add("li", left, y0, right, y0 + head)
-        cell.add("mcon", left + 90, y0 + 200, right - 90, y0 + head - 200)
-        cell.add("m1", left + 60, y0 + 140, right - 60, y0 + head - 140)
+    poly_unit(cell, left, RES_W, length - LENGTH_OFFSET, 90, RULES["m1_over_mcon"].nm)
     cell.devices.append(Device(f"R{index}", RES_MODEL, {"P": nets[0], "M": nets[1], "B": "vss"},
                                {"L": length / 1000, "mult": 1}))
 

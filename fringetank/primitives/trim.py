@@ -2,6 +2,7 @@ from fringetank.cell import Cell, Device, nm
 from fringetank.errors import ParameterError
 from fringetank.primitives.fingers import device_row
 from fringetank.primitives.guardring import draw_ring, ring_width
+from fringetank.primitives.resistor import poly_unit
 from fringetank.tech.sky130 import RULES
 
 WIDTHS = {1.41: "res_xhigh_po_1p41"}   # widths Magic extracts by name
@@ -80,12 +81,7 @@ def trim(name, w=1.41, l=2.5, top=1, bottom=5, switch_w=5.0, switch_l=0.15, swit
     over = RULES["m1_over_mcon_one_way"].nm
     for index, left in enumerate(lefts):
         right = left + width
-        cell.add("xres", left, head, right, head + body)
-        for y0 in (0, head + body):
-            cell.add("xpc", left, y0, right, y0 + head)
-            cell.add("li", left, y0, right, y0 + head)
-            cell.add("mcon", left + 200, y0 + 200, right - 200, y0 + head - 200)
-            cell.add("m1", left + 200 - over, y0 + 200 - over, right - 200 + over, y0 + head - 200 + over)
+        poly_unit(cell, left, width, body, 200, over)
         cell.devices.append(Device(f"R{index + 1}", WIDTHS[w], {"P": nodes[index], "M": nodes[index + 1],
                                                                 "B": "vdd"}, {"L": l, "mult": 1}))
         if index + 1 < units:
