@@ -210,13 +210,14 @@ def capbank(name, unit=18.0, gap=2.0, switch_nf=24, switch_w=5.0, switch_l=0.15,
     # SWITCHES (row B), each centred in its bit's column
     y_b = y_c + size + margin + ROW_GAP + VSS_BUS + 1000
     via1 = RULES["via1_size"].nm
+    placed = {}
     for bit, row in enumerate(rows):
         x0, x1 = edges[bit + 1], edges[bit + 2]
         rx0, _, rx1, _ = row.bbox()
         rx = (x0 + x1 - (rx1 - rx0)) // 2 - rx0
         rx -= rx % 5
         cell.place(row, f"switch{bit}", rx, y_b, {f"g{bit}": f"g{bit}", "vss": "vss", f"d{bit}": f"d{bit}"})
-        row.params["placed"] = (rx + rx0, y_b, rx + rx1, y_b)
+        placed[bit] = (rx + rx0, rx + rx1)
         bars = row.params["bars"]
         gate_x, drain_x = taps[bit]
         gx0, gy0, gx1, gy1 = bars["gate"]
@@ -266,7 +267,7 @@ def capbank(name, unit=18.0, gap=2.0, switch_nf=24, switch_w=5.0, switch_l=0.15,
     cell.add("m3", x0, bus_low + 200, x1, bus_low + 5000)
     cell.add("via3", x0 + 200, bus_low + 3700, x1 - 200, bus_low + 4900)
     cell.add("m4", x0, y_c, x1, bus_low + 5000)
-    for bit, row in enumerate(rows):
+    for bit in range(len(BITS)):
         gate_x, drain_x = taps[bit]
         sx0, sx1 = gate_x + 600, drain_x - 600
         sx0 -= sx0 % 5
@@ -275,7 +276,7 @@ def capbank(name, unit=18.0, gap=2.0, switch_nf=24, switch_w=5.0, switch_l=0.15,
         cell.add("via1", sx0 + 100, bus_low + 300, sx1 - 100, bus_low + 1500)
         cell.add("via2", sx0 + 100, bus_low + 1900, sx1 - 100, bus_low + 3300)
         # necks from the bus to the row's source bar: met1.3a keeps wide metal 0.28 um from the rows
-        rx0, _, rx1, _ = row.params["placed"]
+        rx0, rx1 = placed[bit]
         for x in range(rx0 + 200, rx1 - 700, 2500):
             cell.add("m1", x, bus_top - 100, x + 500, y_b + by0 + 100)
     middle = (first + last) // 2

@@ -51,6 +51,16 @@ def frame(cell, layer, x0, y0, x1, y1, width):
     cell.add(layer, x1, y0, x1 + width, y1)
 
 
+def tap_layers(kind, width):
+    """Layers, contact size, overlaps and the contact's inset across a tap of this width."""
+    tap, contact = KINDS[kind]
+    licon = RULES["licon_size"].nm
+    inset = (width - licon) // 2
+    inset -= inset % 5
+    return (tap, contact, licon, RULES["li_over_licon_one_way"].nm, RULES["m1_over_mcon_one_way"].nm,
+            inset)
+
+
 def draw_ring(cell, kind, x0, y0, x1, y1, width, net, label=True):
     """Draw a tap ring with contacts to metal1 around the opening; return its outer edge.
 
@@ -58,12 +68,7 @@ def draw_ring(cell, kind, x0, y0, x1, y1, width, net, label=True):
     net where its current leaves).
     """
     check_ring(kind, x1 - x0, y1 - y0, width)
-    tap, contact = KINDS[kind]
-    licon = RULES["licon_size"].nm
-    li_over = RULES["li_over_licon_one_way"].nm
-    m1_over = RULES["m1_over_mcon_one_way"].nm
-    inset = (width - licon) // 2
-    inset -= inset % 5
+    tap, contact, licon, li_over, m1_over, inset = tap_layers(kind, width)
 
     frame(cell, tap, x0, y0, x1, y1, width)
     cx0, cy0, cx1, cy1 = x0 - width + inset, y0 - width + inset, x1 + width - inset, y1 + width - inset
@@ -84,12 +89,7 @@ def draw_ring(cell, kind, x0, y0, x1, y1, width, net, label=True):
 
 def tap_strip(cell, kind, x0, x1, y0, width):
     """A straight tap strip from x0 to x1 with contacts up to metal1; returns its metal1 box."""
-    tap, contact = KINDS[kind]
-    licon = RULES["licon_size"].nm
-    li_over = RULES["li_over_licon_one_way"].nm
-    m1_over = RULES["m1_over_mcon_one_way"].nm
-    inset = (width - licon) // 2
-    inset -= inset % 5
+    tap, contact, licon, li_over, m1_over, inset = tap_layers(kind, width)
     cy0, cy1 = y0 + inset, y0 + inset + licon
     cell.add(tap, x0, y0, x1, y0 + width)
     cell.add(contact, x0 + inset, cy0, x1 - inset, cy1)
