@@ -36,7 +36,7 @@ value=".control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+set numdgt=17
 let freq = 200e6
 op
 let supply = v(vdd)
@@ -62,20 +62,19 @@ while k < 8
   alter vbank1 dc = $&bit1
   alter vbank2 dc = $&bit2
   op
+  set point = $curplot
   let mid = v(x1.mid)
-  set mid = $&mid
-  destroy
   ac lin 1 $&freq $&freq
+  set sweep = $curplot
   let y = -i(vtop)
-  let c = imag(y)/(2*pi*freq)*1e15
+  let cap = imag(y)/(2*pi*freq)*1e15
   let quality = imag(y)/real(y)
-  set c = $&c
-  set quality = $&quality
-  destroy
   setplot $table
-  let c_ff[k] = $c
-  let q[k] = $quality
-  let mid_v[k] = $mid
+  let c_ff[k] = \{$sweep\}.cap
+  let q[k] = \{$sweep\}.quality
+  let mid_v[k] = \{$point\}.mid
+  destroy $point
+  destroy $sweep
   let k = k + 1
 end
 
@@ -85,10 +84,10 @@ let q_min = vecmin(q)
 let c_unit_ff = c_ff[7]/7
 let lsb_ff = (c_ff[7] - c_ff[0])/7
 let mid_sag_mv = ($supply/2 - vecmin(mid_v))*1000
-echo q_min = $&q_min
-echo c_unit_ff = $&c_unit_ff
-echo lsb_ff = $&lsb_ff
-echo mid_sag_mv = $&mid_sag_mv
+print q_min
+print c_unit_ff
+print lsb_ff
+print mid_sag_mv
 
 * OFF SWITCHES AT CODE 0: 12 cycles of 100 steps, the last 6 read
 alter vbank0 dc = 0
@@ -119,9 +118,9 @@ let vgd_max_v = max(max(gd0_max, gd1_max), gd2_max)
 let vbd_max_v = max(max(bd0_max, bd1_max), bd2_max)
 let forward_max_v = max(max(fw0_max, fw1_max), fw2_max)
 let gate_ripple_mv = (g2_high - g2_low)*1000
-echo vgd_max_v = $&vgd_max_v
-echo vbd_max_v = $&vbd_max_v
-echo forward_max_v = $&forward_max_v
-echo gate_ripple_mv = $&gate_ripple_mv
+print vgd_max_v
+print vbd_max_v
+print forward_max_v
+print gate_ripple_mv
 .endc
 "}

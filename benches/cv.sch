@@ -31,7 +31,7 @@ value=".control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+set numdgt=17
 let freq = 200e6
 
 * TABLE
@@ -51,18 +51,18 @@ while i < points
   alter vgate ac = 1
   alter vchannel ac = 0
   ac lin 1 $&freq $&freq
-  let c = -imag(i(vgate))/(2*pi*freq)
-  set cg = $&c
-  destroy
+  set gate = $curplot
+  let cg = -imag(i(vgate))/(2*pi*freq)
   alter vgate ac = 0
   alter vchannel ac = 1
   ac lin 1 $&freq $&freq
-  let c = -imag(i(vchannel))/(2*pi*freq)
-  set cc = $&c
-  destroy
+  set channel = $curplot
+  let cc = -imag(i(vchannel))/(2*pi*freq)
   setplot $table
-  let cgate[i] = $cg
-  let cchannel[i] = $cc
+  let cgate[i] = \{$gate\}.cg
+  let cchannel[i] = \{$channel\}.cc
+  destroy $gate
+  destroy $channel
   let i = i + 1
 end
 
@@ -73,10 +73,10 @@ let c_max_ff = vecmax(cgate)*1e15
 let c_min_ff = vecmin(cgate)*1e15
 let c_inversion_ff = cgate[points - 1]*1e15
 let ratio_channel = vecmax(cchannel)/vecmin(cchannel)
-echo ratio = $&ratio
-echo c_max_ff = $&c_max_ff
-echo c_min_ff = $&c_min_ff
-echo c_inversion_ff = $&c_inversion_ff
-echo ratio_channel = $&ratio_channel
+print ratio
+print c_max_ff
+print c_min_ff
+print c_inversion_ff
+print ratio_channel
 .endc
 "}

@@ -23,6 +23,7 @@ C {gnd.sym} 200 110 0 0 {name=l9 lab=GND}
 C {code_shown.sym} -420 180 0 0 {name=control only_toplevel=false
 value=".control
 set num_threads=1
+set numdgt=17
 let ratio = 8
 let input = 30e-6
 
@@ -37,10 +38,10 @@ let error_low_pct = error[0]
 let error_high_pct = error[length(error) - 1]
 let vgs = v(in)[0]
 let out_ua = output[30]*1e6
-echo error_pct = $&error_pct
-echo error_low_pct = $&error_low_pct
-echo error_high_pct = $&error_high_pct
-echo vgs = $&vgs
-echo out_ua = $&out_ua
+print error_pct
+print error_low_pct
+print error_high_pct
+print vgs
+print out_ua
 .endc
 "}

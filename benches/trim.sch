@@ -42,7 +42,7 @@ value=".control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+set numdgt=17
 op
 let supply = v(vdd)
 set supply = $&supply
@@ -67,17 +67,15 @@ while k < 8
   alter vbit1 dc = $&bit1
   alter vbit2 dc = $&bit2
   op
+  set point = $curplot
   let current = i(vmeasure)
   let resistance = (v(vdd) - v(d))/current
   let mirrored = -i(vout)
-  set resistance = $&resistance
-  set current = $&current
-  set mirrored = $&mirrored
-  destroy
   setplot $table
-  let r_ohm[k] = $resistance
-  let iref[k] = $current
-  let iout[k] = $mirrored
+  let r_ohm[k] = \{$point\}.resistance
+  let iref[k] = \{$point\}.current
+  let iout[k] = \{$point\}.mirrored
+  destroy $point
   let k = k + 1
 end
 
@@ -86,8 +84,8 @@ wrdata trim_table.txt r_ohm iref iout
 let iref_ua = iref[4]*1e6
 let iout_ua = iout[4]*1e6
 let r_default_kohm = r_ohm[4]/1000
-echo iref_ua = $&iref_ua
-echo iout_ua = $&iout_ua
-echo r_default_kohm = $&r_default_kohm
+print iref_ua
+print iout_ua
+print r_default_kohm
 .endc
 "}

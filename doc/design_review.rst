@@ -1,10 +1,13 @@
 Design review findings
 ======================
 
-The plan was reviewed once before any design work. We keep its nine findings here with the
-failing case, the fix, and the test or run that covers each one. Where the part is not built
-yet, the last column names the step of the order of work that adds it, and the matching row
-stays on signoff/pending until then.
+The plan's review (Design review of the architecture, ../shared/design-review.md) now holds
+twenty findings. The table below keeps the nine of its section Findings, from the first reading
+before any design work, with the failing case, the fix, and the test or run that covers each
+one. Findings 10 to 12 (section Later findings) are the three cases of the second review
+below. Findings 13 to 19 come with the section study (step 5 of the order of work), and
+finding 20 with the core (step 6). Where a part is not built yet, the last column names the
+step that adds it, and the matching row stays on signoff/pending until then.
 
 .. list-table::
    :header-rows: 1
@@ -22,8 +25,12 @@ stays on signoff/pending until then.
      - High
      - Off drains go to a mid-rail node from a shared res_xhigh_po divider. The ff corners run
        at 1.95 V. Stress is taken per terminal pair.
-     - Not built yet. Step 4 prints the off-switch voltages from the bank bench, and step 6
-       adds the stress row of the osc bench (vco:spec:stress on the pending list).
+     - Partly built. The mid-rail divider is in capbank (step 4), and the bank bench
+       (benches/bank.sch) prints the off switches' vgd_max_v and vbd_max_v at code 0 with
+       1 Vpp on top: at most 1.388 V and 1.414 V over the seven corners (ff_cold), in the run
+       of commit d08dfb9 recorded in the README. The core's real swing, up to about 1.8 Vpp at
+       code 0, is not in that bench (tests/misses.md). Not built yet: the stress row of the
+       osc bench, step 6 (vco:spec:stress on the pending list).
    * - 2
      - One varactor section gives a worst step-gain ratio of 4 to 20 against the limit of 3.
      - High
@@ -35,8 +42,10 @@ stays on signoff/pending until then.
        over the 174 MHz limit, because the MIM's low corner shrinks the bank.
      - Medium
      - The bank grows to about 4.5 pF and the band plan to about 162 to 228 MHz.
-     - Not built yet. Step 4 sizes capbank_medium to that plan, and step 6 adds band_low and
-       band_high at ff and ss with three inductors.
+     - Partly built. capbank_medium (18 by 18 um units) gives C(7) - C(0) = 7 lsb_ff of
+       4.25 pF at tt, 4.79 pF at ss_cold and 3.73 pF at ff_hot, from the bank bench's lsb_ff
+       in the run of commit d08dfb9 recorded in the README. Not built yet: band_low and
+       band_high at ff and ss with three inductors, on the core's benches (step 6).
    * - 4
      - A quarter-width M1 still starts at ss with a margin near 1.4, so the quarter-width
        faults would not fail.
@@ -68,14 +77,21 @@ stays on signoff/pending until then.
      - High
      - Each bank code has its own run from its own operating point. No bench changes the code
        inside a run.
-     - Not built yet. Steps 4 and 6, and the 10 ppm settle test of every window.
+     - Partly built. The bank bench (benches/bank.sch) runs each code from its own
+       operating point and AC run, and changes no code inside a transient. Not built yet:
+       the core's benches (step 6) and the 10 ppm settle test of their windows (step 5,
+       zero-crossing code).
    * - 8
      - nfet bypass switches in the trim string see a source at 0.8 V or more and reach
        15 to 35 kOhm, so the trim did nothing at ss_cold.
      - Medium
      - pfet_01v8 bypass switches, and a trim bench that biases the string from VDD into a
        diode-connected unit device.
-     - Not built yet. Step 3 (trim_ratio and trim_dnl at seven corners).
+     - Built in step 3. trim_medium has pfet_01v8 bypass switches, and the trim bench
+       (benches/trim.sch) biases the string from VDD into mirror_medium's diode. In the run of
+       commit d25be64 recorded in the README, trim.ratio was 2.134 to 2.141 and trim.dnl_lsb
+       0.065 to 0.164 over the seven corners, 0.164 at ss_cold, so the trim works there. The
+       trim_dnl_mc row adds 30 mismatch samples at tt (figures in the README).
    * - 9
      - gm/Id of M1 is at most about 18 per volt, so a start-up margin of 3 was out of reach.
      - Medium

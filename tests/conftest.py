@@ -32,6 +32,7 @@ def bench_at_tt(built, tmp_path_factory):
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
                                 timeout=600)
         assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+        (folder / f"{name}.out").write_text(result.stdout)
         figures = dict((figure, float(value)) for figure, value in
                        re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", result.stdout, re.MULTILINE))
         return figures, folder

@@ -34,5 +34,6 @@ def test_output_runs_over_at_the_high_end(tt_run):
 
 # DIODE VOLTAGE
 def test_diode_voltage_in_window(tt_run):
-    # threshold near 0.55 V at L 2 um, plus about 0.15 V of overdrive for 30 uA in W/L 20/2
+    # threshold near 0.55 V at L 5 um, plus about 0.2 V of overdrive for 30 uA in the
+    # diode's four fingers of W 6 um (W/L 24/5)
     assert 0.55 < tt_run["vgs"] < 0.85

@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -28,6 +29,14 @@ def run(folder, monkeypatch, capsys, *arguments):
     code = main(list(arguments))
     out, err = capsys.readouterr()
     return code, out, err
+
+
+def printed(out):
+    """Figures as the sign-off tool reads them, one "name = number" line each."""
+    lines = out.splitlines()
+    figures = dict(re.fullmatch(r"(\w+) = ([-+0-9.eE]+)", line).groups() for line in lines)
+    assert len(figures) == len(lines)
+    return {name: float(value) for name, value in figures.items()}
 
 
 # HAND-WORKED TABLE
@@ -167,8 +176,40 @@ def test_cli_judges_short_step(tmp_path, monkeypatch, capsys):
     (tmp_path / "trim_table.txt").write_text(table(ramp([1, 1, 1, 1, 1.2, 1.31, 0.49])))
     code, out, err = run(tmp_path, monkeypatch, capsys, "trim_table.txt", "r_ohm")
     assert code == 0
-    assert out == "dnl_lsb = 0.51\n"
+    assert printed(out) == {"dnl_lsb": dnl_lsb(read_table(tmp_path / "trim_table.txt", "r_ohm"))}
+    assert printed(out)["dnl_lsb"] == pytest.approx(0.51, abs=1e-9)
     assert "7:-0.51" in err
+
+
+# PRINTED DIGITS
+def full_table(values):
+    rows = [f"{code} {value!r}" for code, value in enumerate(values)]
+    return "\n".join(["code r_ohm", *rows]) + "\n"
+
+
+@pytest.mark.parametrize("step, fails", [(1500.0004, True), (1499.9996, False)],
+                         ids=["0.5000004 LSB", "0.4999996 LSB"])
+def test_cli_prints_the_limit_margin(tmp_path, monkeypatch, capsys, step, fails):
+    # LSB 1 kohm, so the first two steps are off by 0.5000004 or 0.4999996 LSB,
+    # which six significant digits would both print as 0.5
+    values = ramp([step, 2000 - step, 1000, 1000, 1000, 1000, 1000], start=10e3)
+    (tmp_path / "trim_table.txt").write_text(full_table(values))
+    code, out, _ = run(tmp_path, monkeypatch, capsys, "trim_table.txt", "r_ohm", "--ratio")
+    assert code == 0
+    figures = printed(out)
+    assert figures == {"dnl_lsb": dnl_lsb(values), "ratio": span_ratio(values)}
+    assert figures["dnl_lsb"] == pytest.approx(0.5 + 4e-7 if fails else 0.5 - 4e-7, abs=1e-12)
+    assert (figures["dnl_lsb"] > 0.5) == fails
+
+
+@pytest.mark.parametrize("values", [[1e-300, 1.5e-300, 2e-300, 4e-300], [1e300, 1.5e300, 2e300, 4e300],
+                                    [0, 1.0000000000000002, 2, 3], [0, 1 / 3, 2 / 3, 1]],
+                         ids=["tiny", "huge", "one ulp", "thirds"])
+def test_cli_figures_read_back_exactly(tmp_path, monkeypatch, capsys, values):
+    (tmp_path / "trim_table.txt").write_text(full_table(values))
+    code, out, _ = run(tmp_path, monkeypatch, capsys, "trim_table.txt", "r_ohm")
+    assert code == 0
+    assert printed(out) == {"dnl_lsb": dnl_lsb(values)}
 
 
 def test_cli_without_ratio(monkeypatch, capsys):
@@ -182,11 +223,12 @@ def test_cli_reads_relative_to_signoff_dir(tmp_path, monkeypatch, capsys):
     (tmp_path / "run" / "trim_table.txt").write_text(table(ramp([1.51, 0.69, 0.8, 1, 1, 1, 1])))
     (tmp_path / "trim_table.txt").write_text(GOOD)
     monkeypatch.chdir(tmp_path)
-    assert run(tmp_path / "run", monkeypatch, capsys, "trim_table.txt", "r_ohm")[1] == "dnl_lsb = 0.51\n"
+    out = run(tmp_path / "run", monkeypatch, capsys, "trim_table.txt", "r_ohm")[1]
+    assert printed(out)["dnl_lsb"] == pytest.approx(0.51, abs=1e-9)
 
     monkeypatch.delenv("SIGNOFF_DIR")
     assert main(["trim_table.txt", "r_ohm"]) == 0
-    assert capsys.readouterr().out == "dnl_lsb = 0\n"
+    assert printed(capsys.readouterr().out)["dnl_lsb"] == pytest.approx(0, abs=1e-9)
 
 
 @pytest.mark.parametrize("name", ["missing code", "text value", "garbled header", "empty", "repeated code",

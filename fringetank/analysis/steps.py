@@ -159,8 +159,10 @@ def main(argv=None):
     # REPORT
     steps = " ".join(f"{k}:{error:+.4g}" for k, error in enumerate(errors, 1))
     print(f"{path} {column} DNL per code in LSB {steps}", file=sys.stderr)
+    # The shortest text that reads back as the same float, so a figure just past a limit never
+    # rounds onto it.
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value!r}")
     return 0
 
 

@@ -15,7 +15,7 @@ def pairs(ratio, first_row):
     return ["out"] * left + ["in"] + ["out"] * (ratio - left)
 
 
-def mirror(name, w=5.0, l=2.0, ratio=8, dummies=1, ring=0.41, kit="sky130A"):
+def mirror(name, w=6.0, l=5.0, ratio=8, dummies=1, ring=0.41, kit="sky130A"):
     """Common-centroid nfet_01v8 current mirror in two rows, 1 to ratio.
 
     Every unit is a pair of fingers on one drain column. The reference has one unit in each

@@ -12,6 +12,7 @@ PROBED = {
     ('nfet_01v8', 5.0, 1.5): {'tt': 'ok', 'ss': 'ok', 'ff': 'ok'},
     ('nfet_01v8', 5.0, 2.0): {'tt': 'ok', 'ss': 'ok', 'ff': 'ok'},
     ('nfet_01v8', 5.0, 3.0): {'tt': 'ok', 'ss': 'ok', 'ff': 'ok'},
+    ('nfet_01v8', 6.0, 5.0): {'tt': 'ok', 'ss': 'ok', 'ff': 'ok'},
     ('pfet_01v8', 3.0, 0.15): {'tt': 'ok', 'ss': 'ok', 'ff': 'ok'},
     ('pfet_01v8', 5.0, 0.15): {'tt': 'ok', 'ss': 'ok', 'ff': 'ok'},
 }

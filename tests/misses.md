@@ -33,7 +33,15 @@ The guard-ring check (fringetank/checks/guard_ring.py) does not judge these:
   elsewhere that the closing fills;
 - labels on metal2 and above, and hierarchy, because the named cell is flattened;
 - n-implant over a ring that p-implant covers in full;
-- its "lies on N nets" branch, for which no input has been found that reaches it.
+- its "lies on N nets" branch, for which no input has been found that reaches it;
+- an opened or moved n-well ring at the deep n-well's edge, which joins the isolated p-well to
+  the substrate, because the check reads only the outer p-tap ring; DRC and LVS are left to
+  catch it (the case below);
+- a cut in the body p-tap ring or in the vdd n-tap ring, for the same reason.
+
+Issue 18 reports a random draw of layout faults on the varactors (30 over every layer, then 20
+on the vss ring alone) that found no fault of the vss ring that the check misses, and the last
+two gaps above come from it. That draw was not rerun for this list.
 
 The cv bench (benches/cv.sch) has these gaps:
 
@@ -51,7 +59,8 @@ The step code (fringetank/analysis/steps.py) does not judge these:
 
 The mirror and trim benches have these gaps:
 
-- they run without mismatch, so mirror.error_pct and trim.dnl_lsb are systematic figures only;
+- mismatch is sampled at tt only (30 fixed-seed samples, the mirror_error_mc and trim_dnl_mc
+  rows); the other six corners give systematic figures only;
 - the mirror bench feeds 30 uA at every corner, while the string gives 20.6 to 39.4 uA at the
   default code in simulation;
 - the trim bench's reference current carries the missing temperature drift named above.
