@@ -42,9 +42,9 @@ that everything that failed is on signoff/pending.
 | varactor_small | 4 nfet_01v8 fingers, W 5 um, L 1 um | gate, channel, body, vdd, vss |
 | varactor_medium | 12 fingers, W 5 um, L 1 um | gate, channel, body, vdd, vss |
 | varactor_large | 24 fingers, W 5 um, L 1 um | gate, channel, body, vdd, vss |
-| mirror_small | nfet_01v8, 1 to 4, fingers of W 5 um, L 1 um | in, out, vss |
-| mirror_medium | 1 to 8, fingers of W 5 um, L 2 um | in, out, vss |
-| mirror_large | 1 to 10, fingers of W 5 um, L 3 um | in, out, vss |
+| mirror_small | nfet_01v8, 1 to 4, fingers of W 6 um, L 5 um | in, out, vss |
+| mirror_medium | 1 to 8, fingers of W 6 um, L 5 um | in, out, vss |
+| mirror_large | 1 to 10, fingers of W 6 um, L 5 um | in, out, vss |
 | trim_small | 13 res_xhigh_po_1p41 units of L 1.5 um, pfet_01v8 switches of 4 fingers, W 5 um, L 0.15 um | a, b, trim[0], trim[1], trim[2], vdd |
 | trim_medium | 13 units of L 2.5 um, switches of 8 fingers | a, b, trim[0], trim[1], trim[2], vdd |
 | trim_large | 13 units of L 4 um, switches of 8 fingers | a, b, trim[0], trim[1], trim[2], vdd |
@@ -65,6 +65,29 @@ drains rise into the metal1 gate bar, the output drains rise through via1 to a m
 it, and the sources drop to a metal1 bar below the row. The two gate bars meet on a metal2 strap
 at the left, the two output bars on one at the right, and the source bars run out to the p-tap
 guard ring, which is vss.
+
+The mirror's fingers are 6 um wide and 5 um long in all three sets. The error comes from the
+unit and not from the ratio, because every finger carries the same current: at L 2 um the
+diode sits near 0.71 V, so the output's channel-length modulation and drain-induced barrier
+lowering give an error nearly linear in the output voltage over the 0.3 to 1.2 V sweep, and at
+0.3 V the output device nears the edge of saturation. A longer finger lowers both. The
+schematic at tt gave 2.23 % for W 6, L 5 um at ratios of 4, 8 and 10 alike, against 4.50 % for
+W 5, L 1 um and 2.78 % for W 6, L 3 um. We tried four sizes of mirror_medium on the extracted
+cell, each with `signoff sim signoff/primitives.toml mirror --samples 30` on a copy of 1c35f0b
+with only the size changed:
+
+| W, L (um) | tt, 30 samples (%) | sigma (%) | seven corners (%) | area (um2) |
+|---|---|---|---|---|
+| 5, 2 (before) | 3.45 to 4.97 | 0.40 | 3.29 to 4.00 | 736.4 |
+| 5, 4 | 1.99 to 3.38 | 0.39 | 2.46 to 2.95 | 1330.4 |
+| 8, 4 | 2.09 to 2.94 | 0.22 | 2.31 to 2.52 | 1868.0 |
+| 6, 5 (chosen) | 1.74 to 2.77 | 0.26 | 2.13 to 2.66 | 1846.6 |
+| 10, 6 | 1.59 to 2.22 | 0.16 | 1.82 to 1.93 | 3220.3 |
+
+W 6, L 5 um keeps the worst sample near 2.8 %, well under the 4 % we aimed for, at the area of
+the 8 by 4 um set. The 10 by 6 um set gains half a percent for 1.7 times the area. The longer
+finger raises the diode voltage to about 0.76 V at tt, which lowers the trim string's reference
+current by about 4 percent. Every finger size is probed before use (see Finger sizes).
 
 A trim string runs from a through one fixed unit, the 4, 2 and 1 unit bits and five fixed units
 to b. All units have the same size, so the bits are binary to the unit's own matching. Each bit
@@ -124,7 +147,15 @@ capacitance it sees.
 
 mirror.error_pct is the largest deviation of the output current from eight times the input over
 the sweep. The error is negative at 0.3 V, where the output device nears the edge of
-saturation, and positive at 1.2 V from channel-length modulation.
+saturation, and positive at 1.2 V from channel-length modulation. The signoff row
+mirror_error_mc takes the same figure over 30 fixed-seed mismatch samples at tt, and
+trim_dnl_mc does the same for the trim bench's dnl_lsb.
+
+Every figure that feeds a row is printed with `print` under `set numdgt=17`, and the post
+script prints the shortest text that reads back as the same float, so a value just past a
+limit (0.5000004 against 0.5) never prints onto it. ngspice's `echo $&x` gives six digits
+whatever numdgt says, so no bench uses it for a figure, and tests/test_bench_digits.py holds
+every bench to that.
 
 The trim bench biases the string as the core does, so that the pfet switches see their real
 source voltages. The resistance at each code is (VDD - v(d))/i, where v(d) is the diode voltage,
@@ -180,7 +211,11 @@ Modulator for Wireless Biotelemetry (Section II-A and Section III): the destinat
 overestimate from the small-signal and large-signal gains, the figure of merit, and the Carson
 bandwidth. tests/test_fm.py holds each to the paper's figures (26.4 dB, -166.5 dBc/Hz,
 100.5 kHz). The functions take keyword arguments only, and refuse a non-positive input, a
-large-signal gain above the small-signal one, and an offset at or above the carrier.
+large-signal gain above the small-signal one, and an offset at or above the carrier. The
+overestimate and the figure of merit take the difference of logarithms, so extreme but valid
+inputs give a finite figure (a small-signal gain 10^400 times the large-signal one gives
+8000 dB). The Carson bandwidth, 2 (beta + 2) fm, refuses a result past the float range, and
+every function refuses an integer input beyond it.
 
 ## Finger sizes
 
@@ -197,37 +232,46 @@ KLayout deck) and extraction pass on all fifteen cells, and LVS passes on the va
 mirrors, trim strings and banks. signoff's LVS fails each guard ring with "the schematic holds no device",
 because a tap ring has none. That item stays open as a `tool:` row, and the project's ring-net
 check (fringetank/checks/ring_net.py, run by `make test`) stands in for it. The cv, mirror, trim and
-bank benches meet their rows at every corner, and the guard_ring_gap fault is caught. The bank
+bank benches meet their rows at every corner, the mirror and trim benches meet their mismatch
+rows over the 30 samples at tt, and the guard_ring_gap fault is caught. The bank
 bench meets both bank rows at every corner, so every row of the specification's primitives
 part is met.
 
-At commit d25be64 (`bash .ci/run` on a fresh clone), the benches gave on the extracted cells:
+At commit 916576b (`signoff run signoff/primitives.toml` on a fresh clone), the benches gave
+on the extracted cells:
 
 | corner | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | cv.ratio | 2.910 | 2.991 | 2.813 | 3.006 | 2.827 | 2.975 | 2.803 |
-| mirror.error_pct | 3.57 | 3.91 | 3.38 | 4.00 | 3.46 | 3.82 | 3.29 |
-| trim.ratio | 2.140 | 2.140 | 2.140 | 2.134 | 2.136 | 2.141 | 2.141 |
-| trim.dnl_lsb | 0.085 | 0.097 | 0.076 | 0.164 | 0.101 | 0.074 | 0.065 |
-| trim.iref_ua | 29.0 | 28.5 | 29.7 | 20.6 | 21.9 | 38.0 | 39.4 |
-| trim.iout_ua | 230.4 | 225.4 | 236.4 | 163.1 | 173.9 | 301.4 | 313.0 |
-| trim.r_default_kohm | 37.78 | 37.82 | 37.65 | 43.75 | 43.38 | 32.11 | 32.00 |
+| mirror.error_pct | 2.23 | 2.18 | 2.60 | 2.22 | 2.66 | 2.13 | 2.54 |
+| mirror.vgs | 0.759 | 0.771 | 0.745 | 0.788 | 0.761 | 0.755 | 0.728 |
+| trim.ratio | 2.140 | 2.140 | 2.140 | 2.135 | 2.136 | 2.141 | 2.141 |
+| trim.dnl_lsb | 0.079 | 0.090 | 0.071 | 0.148 | 0.093 | 0.070 | 0.061 |
+| trim.iref_ua | 27.8 | 27.5 | 28.2 | 19.9 | 20.8 | 36.6 | 37.3 |
+| trim.iout_ua | 221.4 | 218.4 | 225.0 | 158.5 | 165.9 | 290.9 | 296.8 |
+| trim.r_default_kohm | 37.76 | 37.79 | 37.63 | 43.68 | 43.34 | 32.09 | 31.99 |
 
-The worst corners are ff_hot for cv.ratio and ss_cold for the other three rows. The
-reference current is read at the default code, 4. Note that ngspice holds the string flat over
-temperature (tests/misses.md), so the temperature spread of the reference current above is
-too small.
+The worst corners are ff_hot for cv.ratio, ss_hot for mirror.error_pct and ss_cold for the trim
+rows. The reference current is read at the default code, 4. Note that ngspice holds the string
+flat over temperature (tests/misses.md), so the temperature spread of the reference current
+above is too small.
+
+Over the 30 fixed-seed mismatch samples at tt of the same run, mirror.error_pct ran from 1.74 %
+(sample 26) to 2.77 % (sample 18), with a sigma of 0.26 %, and trim.dnl_lsb from 0.020 (sample
+4) to 0.198 LSB (sample 25), with a sigma of 0.045 LSB. `signoff sim signoff/primitives.toml
+mirror --corner ss_cold --samples 30` at the same commit gave 1.76 to 2.83 % at ss_cold, which is
+not a corner of the row.
 
 The trim codes at tt, ss_cold and ff_hot, from the same run's trim_table.txt:
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt, kOhm | 22.74 | 26.38 | 30.16 | 33.77 | 37.78 | 41.33 | 45.16 | 48.65 |
-| tt, uA | 46.4 | 40.5 | 35.8 | 32.2 | 29.0 | 26.7 | 24.6 | 22.9 |
-| ss_cold, kOhm | 26.18 | 30.34 | 34.73 | 38.81 | 43.75 | 47.60 | 52.29 | 55.89 |
-| ss_cold, uA | 33.2 | 28.9 | 25.5 | 23.0 | 20.6 | 19.0 | 17.4 | 16.4 |
-| ff_hot, kOhm | 19.29 | 22.38 | 25.58 | 28.65 | 32.00 | 35.04 | 38.26 | 41.28 |
-| ff_hot, uA | 62.6 | 54.7 | 48.4 | 43.6 | 39.4 | 36.2 | 33.3 | 31.0 |
+| tt, kOhm | 22.73 | 26.38 | 30.15 | 33.77 | 37.76 | 41.32 | 45.13 | 48.65 |
+| tt, uA | 43.7 | 38.3 | 34.0 | 30.8 | 27.8 | 25.6 | 23.6 | 22.1 |
+| ss_cold, kOhm | 26.18 | 30.34 | 34.71 | 38.81 | 43.68 | 47.58 | 52.19 | 55.89 |
+| ss_cold, uA | 31.6 | 27.7 | 24.5 | 22.2 | 19.9 | 18.4 | 16.9 | 15.9 |
+| ff_hot, kOhm | 19.28 | 22.38 | 25.57 | 28.65 | 31.99 | 35.04 | 38.25 | 41.28 |
+| ff_hot, uA | 58.0 | 51.0 | 45.4 | 41.1 | 37.3 | 34.4 | 31.8 | 29.6 |
 
 At commit d08dfb9 (`bash .ci/run` on a fresh clone), the bank bench gave on the extracted
 capbank_medium, with wire resistance:

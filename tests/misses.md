@@ -14,6 +14,16 @@ Test cases that fail and are kept, and known gaps that have no case yet. None of
   and 14 % lower at 85 C than the simulation has it. signoff supplies the models, so the benches
   cannot correct it.
 
+- tests/cases/nwell_ring_side.patch, run once and not in the suite. It removes the right-hand
+  side of the n-well ring over the deep n-well's edge in varactor_medium, which joins the
+  isolated p-well to the substrate. On a clone of 916576b with the patch applied,
+  `python3 -m fringetank.build` and `signoff run signoff/primitives.toml --only lvs,drc` gave
+  LVS 27 of 30 items passed with varactor_medium among the passes (the three failures are the
+  guard rings' tool row), so LVS misses it. DRC caught it: KLayout's nwell.6 (enclosure of the
+  n-well hole by the deep n-well) at (20.587, 2.46) and Magic's nwell.5a and nwell.7 at
+  (20.072, 2.46) and (21.207, 2.46). No check of the project's own judges it (see the
+  guard-ring check's gaps below).
+
 ## Gaps without a case
 
 The ring-net check (fringetank/checks/ring_net.py) does not judge these:
@@ -36,7 +46,7 @@ The guard-ring check (fringetank/checks/guard_ring.py) does not judge these:
 - its "lies on N nets" branch, for which no input has been found that reaches it;
 - an opened or moved n-well ring at the deep n-well's edge, which joins the isolated p-well to
   the substrate, because the check reads only the outer p-tap ring; DRC and LVS are left to
-  catch it (the case below);
+  catch it (the n-well case above, which LVS misses and DRC catches);
 - a cut in the body p-tap ring or in the vdd n-tap ring, for the same reason.
 
 Issue 18 reports a random draw of layout faults on the varactors (30 over every layer, then 20
@@ -61,7 +71,7 @@ The mirror and trim benches have these gaps:
 
 - mismatch is sampled at tt only (30 fixed-seed samples, the mirror_error_mc and trim_dnl_mc
   rows); the other six corners give systematic figures only;
-- the mirror bench feeds 30 uA at every corner, while the string gives 20.6 to 39.4 uA at the
+- the mirror bench feeds 30 uA at every corner, while the string gives 19.9 to 37.3 uA at the
   default code in simulation;
 - the trim bench's reference current carries the missing temperature drift named above.
 
