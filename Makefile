@@ -1,19 +1,37 @@
-PYTHON ?= python3
+BOOTSTRAP ?= python3
+VENV = $(CURDIR)/.venv
+PYTHON ?= $(VENV)/bin/python3
 SIGNOFF ?= signoff
 RINGS = guardring_small guardring_medium guardring_large
 VARACTORS = varactor_small varactor_medium varactor_large
 
-.PHONY: all views cells probes rings guard signoff test clean
+# The folder of PYTHON goes first on PATH, because signoff runs the benches'
+# post commands as plain python3. Both are handed down, so the nested make in
+# signoff's copy of the project uses this interpreter and builds no venv there.
+export PYTHON
+export PATH := $(if $(filter /%,$(PYTHON)),$(abspath $(dir $(PYTHON))):)$(PATH)
+
+ifeq ($(PYTHON),$(VENV)/bin/python3)
+INSTALLED = $(VENV)/installed
+endif
+
+.PHONY: all views cells probes rings guard signoff study test clean
 
 all: views signoff
 
-views:
+# VENV
+$(VENV)/installed: pyproject.toml
+	$(BOOTSTRAP) -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	touch $@
+
+views: $(INSTALLED)
 	$(PYTHON) -m fringetank.build
 
-cells:
+cells: $(INSTALLED)
 	$(PYTHON) -m fringetank.build --commit
 
-probes:
+probes: $(INSTALLED)
 	$(PYTHON) -m fringetank.tech.probes
 
 # every cell is checked before the target fails
@@ -25,8 +43,18 @@ rings: views
 	exit $$status
 
 # the guard rings of the varactors as built, without a rebuild
-guard:
+guard: $(INSTALLED)
 	$(PYTHON) -m fringetank.checks.guard_ring --net vss $(VARACTORS:%=build/gds/%.gds)
+
+# the varactor section study: the cvmap bench at three corners, then its tables and plot
+STUDY_CORNERS = tt ss_cold ff_hot
+study: views
+	for corner in $(STUDY_CORNERS); do \
+		$(SIGNOFF) sim signoff/primitives.toml cvmap --corner $$corner || exit 1; \
+		mkdir -p build/study/cvmap/$$corner; \
+		cp build/signoff/primitives.sim.cvmap/spec/cvmap/$$corner/cvmap_table.txt build/study/cvmap/$$corner/ || exit 1; \
+	done
+	$(PYTHON) -m fringetank.analysis.sections build/study/cvmap doc/varactor_sections
 
 signoff: views
 	$(SIGNOFF) run signoff/primitives.toml

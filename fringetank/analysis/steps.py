@@ -20,14 +20,11 @@ def number(text):
     return value if math.isfinite(value) else None
 
 
-def read_table(path, column, code_column="code"):
-    """Values of column indexed by code, from a wrdata table with wr_vecnames set.
-
-    The codes must be exactly 0 to N-1, with N a power of two and at least 2.
-    """
+def read_columns(path, names):
+    """Rows of the named columns of a wrdata table with wr_vecnames set, with their line numbers."""
     path = Path(path)
-    if column == code_column:
-        raise TableError(f"column {column!r} is the code column")
+    if len(set(names)) != len(names):
+        raise TableError(f"columns {names!r} repeat a name")
 
     # TEXT
     try:
@@ -41,33 +38,50 @@ def read_table(path, column, code_column="code"):
         raise TableError(f"{path} is empty")
 
     # HEADER
-    _, names = lines[0]
-    if any(number(name) is not None for name in names):
+    _, header = lines[0]
+    if any(number(name) is not None for name in header):
         raise TableError(f"{path} has no header of vector names on its first line")
-    for name in (code_column, column):
-        if names.count(name) != 1:
-            found = f"no {name!r} column" if name not in names else f"{name!r} more than once"
-            raise TableError(f"{path} header {' '.join(names)!r} has {found}")
-    code_index, value_index = names.index(code_column), names.index(column)
+    for name in names:
+        if header.count(name) != 1:
+            found = f"no {name!r} column" if name not in header else f"{name!r} more than once"
+            raise TableError(f"{path} header {' '.join(header)!r} has {found}")
+    indices = [header.index(name) for name in names]
 
     # ROWS
-    values = {}
+    rows = []
     for line_number, fields in lines[1:]:
         where = f"{path} line {line_number}"
-        if len(fields) != len(names):
-            raise TableError(f"{where} has {len(fields)} fields, the header has {len(names)}")
+        if len(fields) != len(header):
+            raise TableError(f"{where} has {len(fields)} fields, the header has {len(header)}")
         parsed = [number(field) for field in fields]
         if None in parsed:
             raise TableError(f"{where} field {fields[parsed.index(None)]!r} is not a finite number")
-        code = parsed[code_index]
+        rows.append((line_number, tuple(parsed[index] for index in indices)))
+    if not rows:
+        raise TableError(f"{path} has 0 rows, at least 1 is needed")
+    return rows
+
+
+def read_table(path, column, code_column="code"):
+    """Values of column indexed by code, from a wrdata table with wr_vecnames set.
+
+    The codes must be exactly 0 to N-1, with N a power of two and at least 2.
+    """
+    path = Path(path)
+    if column == code_column:
+        raise TableError(f"column {column!r} is the code column")
+
+    values = {}
+    for line_number, (code, value) in read_columns(path, (code_column, column)):
+        where = f"{path} line {line_number}"
         if not code.is_integer():
-            raise TableError(f"{where} code {fields[code_index]} is not a whole number")
+            raise TableError(f"{where} code {code!r} is not a whole number")
         code = int(code)
         if code < 0:
             raise TableError(f"{where} code {code} is out of range")
         if code in values:
             raise TableError(f"{where} repeats code {code}")
-        values[code] = parsed[value_index]
+        values[code] = value
 
     # CODES
     count = len(values)

@@ -14,6 +14,12 @@ Test cases that fail and are kept, and known gaps that have no case yet. None of
   and 14 % lower at 85 C than the simulation has it. signoff supplies the models, so the benches
   cannot correct it.
 
+- tests/test_prediction.py::test_main_equal_gains_up_to_rounding (strict xfail). With a C-V
+  table flat along the channel, the large-signal and small-signal gains of the middle pair are
+  equal in exact arithmetic, but the cos^2 average rounds one ulp below the table value, so the
+  large-signal gain lands about 2e-13 above the small-signal one and fm.snr_overestimate_db
+  refuses the pair as exchanged. The post script then fails instead of printing 0 dB. The real
+  bench's middle pair has a small-signal gain about 20 percent above the large-signal one.
 - tests/cases/nwell_ring_side.patch, run once and not in the suite. It removes the right-hand
   side of the n-well ring over the deep n-well's edge in varactor_medium, which joins the
   isolated p-well to the substrate. On a clone of 916576b with the patch applied,
@@ -66,6 +72,28 @@ The step code (fringetank/analysis/steps.py) does not judge these:
 - a blank line inside a table, which it skips;
 - a figure that falls with code (a frequency, or the reference current), which it refuses as a
   whole, so a bench that measures one must hand it over rising.
+
+The zero-crossing code (fringetank/analysis/zerocross.py) does not judge these:
+
+- noise near the crossing level, because it has no hysteresis; extra crossings then show as a
+  settle failure rather than a wrong figure;
+- its guard against a window mean that is not finite, for which no input has been found that
+  passes the plain-mean check and still reaches it.
+
+The section study (fringetank/analysis/sections.py) and the prediction post script
+(fringetank/analysis/prediction.py) have these gaps:
+
+- a Design whose tuples have the wrong length is refused where it is used and not where it is
+  made, and score() counts any design that cannot be evaluated as infeasible, so the search
+  skips it without a message;
+- step_point() places each inversion edge on the cvmap bench's 50 mV grid, so the step points
+  of doc/varactor_sections.rst are good to about 25 mV;
+- a section of n fingers is the 12-finger table times n/12, so the end dummies and ring
+  junctions of a larger cell are not in its table;
+- the post script does not read the point column of lc_points.txt;
+- lc_varactor's negative conductance is an ideal limiting source (bench only), whose
+  harmonics differ from a Colpitts core's, so its transient carriers carry a common offset
+  that the gains mostly cancel.
 
 The mirror and trim benches have these gaps:
 
