@@ -14,6 +14,60 @@ Varactor bias
 - The section study takes each corner's real taps, temperature and swing, and keeps the top
   section's gate to channel voltage under 1.95 V as a bound.
 
+Varactor
+--------
+
+The section study (doc/varactor_sections.rst) chose four sections with their gates on vtune and
+their channels coupled to the tank. Every section is a varactor cell of the library with W 5 um,
+L 1 um fingers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Section
+     - Tap (V)
+     - Fingers
+     - Coupling MIM (pF)
+     - Fixed MIM (pF)
+     - Bias resistor (kOhm)
+   * - 1
+     - 0.00 (vss)
+     - 24
+     - 1.6
+     - 4.0
+     - 4.3
+   * - 2
+     - 0.25
+     - 12
+     - 0.9
+     - 1.6
+     - 6.4
+   * - 3
+     - 0.55
+     - 12
+     - 0.9
+     - 1.6
+     - 7.8
+   * - 4
+     - 0.80 (vref)
+     - 12
+     - 0.9
+     - 1.6
+     - 11.5
+
+- The taps come from a ladder of 16 res_xhigh_po units of about 1 kOhm from vss to vref, with
+  vref held by the board at 0.8 V, so the ladder draws about 50 uA from vref. Each tap is a
+  whole number of units, and the top tap is vref itself.
+- vbody is held at 0 V by the board.
+- Each bias resistor, with its tap's source resistance, gives the channel node a time constant
+  of 30 ns at tt. Together the four bias paths load the tank with about 24 kOhm, which the
+  start-up margin must carry.
+- The channel swing must stay under 0.3 V below vbody. Section 1's channel dips 0.235 V below
+  vbody at 1.8 Vpp on the tank in the study, so the tank may swing about 2.3 Vpp before the
+  forward bound is reached.
+- vtune and vbody each have at least 25 pF of MIM to vss, ten times the gate capacitance of
+  the 60 fingers.
+
 Devices across the rails
 ------------------------
 
@@ -36,12 +90,12 @@ Bias current
 ------------
 
 - The tail is fed from mirror and trim cells drawn by the library. The medium sets give a
-  reference of 20.6 to 39.4 uA at the default trim code over the seven corners in simulation,
+  reference of 19.9 to 37.3 uA at the default trim code over the seven corners in simulation,
   and 1 to 8 of it at the mirror's output (see the README for the run).
 - ngspice holds the res_xhigh_po string flat over temperature (tests/misses.md), while the
   kit's coefficients make it about 12 % higher at -20 C and 14 % lower at 85 C than at 27 C.
-  The core's current budget therefore takes the reference as about 18.5 uA at ss_cold and
-  about 46 uA at ff_hot, and the start-up margin at ss_cold and the supply row at ff_hot are
+  The core's current budget therefore takes the reference as about 17.8 uA at ss_cold and
+  about 43 uA at ff_hot, and the start-up margin at ss_cold and the supply row at ff_hot are
   checked against those hand figures as well as the simulated ones.
 
 Coarse bank

@@ -35,8 +35,10 @@ step that adds it, and the matching row stays on signoff/pending until then.
      - One varactor section gives a worst step-gain ratio of 4 to 20 against the limit of 3.
      - High
      - Three or more sections on staggered ladder taps, with the body level chosen by a study.
-     - Not built yet. Step 5 (section study) and the gain_ratio row of the tuning bench
-       (vco:spec:gain_ratio).
+     - Partly built. The section study (doc/varactor_sections.rst, step 5) chose four sections
+       with their gates on vtune, which predict a worst ratio of 1.505 at ff_hot, code 0 and
+       1.8 Vpp, from the cvmap bench's extracted tables at commit b556eaf. Not built yet: the
+       gain_ratio row of the tuning bench on the core (vco:spec:gain_ratio).
    * - 3
      - At ff with the inductor 5 percent low, the lowest carrier sat at 174.8 to 175.5 MHz,
        over the 174 MHz limit, because the MIM's low corner shrinks the bank.
@@ -59,8 +61,10 @@ step that adds it, and the matching row stays on signoff/pending until then.
      - High
      - Swing, supply and stress use fixed time windows. A missing frequency is never printed.
        A core that never starts prints t90 as the run length.
-     - Not built yet. Step 6 adds the measurement code with tests on a flat trace and a
-       garbled table.
+     - Partly built. The zero-crossing code (fringetank/analysis/zerocross.py, step 5) refuses
+       too few crossings, a flat trace and a missing or garbled table, and never prints a
+       missing frequency (tests/test_zerocross.py). Not built yet: the fixed-window swing,
+       supply and stress code of the osc bench and the startup bench (step 6).
    * - 6
      - The CI budget counted 21 tuning runs where the plan needs 168, about 143 minutes on two
        cores against 60.
@@ -78,9 +82,9 @@ step that adds it, and the matching row stays on signoff/pending until then.
      - Each bank code has its own run from its own operating point. No bench changes the code
        inside a run.
      - Partly built. The bank bench (benches/bank.sch) runs each code from its own
-       operating point and AC run, and changes no code inside a transient. Not built yet:
-       the core's benches (step 6) and the 10 ppm settle test of their windows (step 5,
-       zero-crossing code).
+       operating point and AC run, and changes no code inside a transient. The zero-crossing
+       code (step 5) holds every window to the 10 ppm settle test between its halves. Not
+       built yet: the core's benches (step 6).
    * - 8
      - nfet bypass switches in the trim string see a source at 0.8 V or more and reach
        15 to 35 kOhm, so the trim did nothing at ss_cold.
@@ -121,7 +125,11 @@ pending rows that the core's benches will close.
        ss_cold with 1.62 V, and at 1.29 V at ff_hot with 1.95 V. At ff a 1.95 V tap and 0.3 V
        tune leave 0.3 V of gate amplitude under the stress limit. The case holds.
      - The ladder is fed from a fixed level of at most 1.6 V, and the section study uses each
-       corner's real taps, temperature and swing, with stress as a bound.
+       corner's real taps, temperature and swing, with stress as a bound. The study
+       (doc/varactor_sections.rst, at commit b556eaf) hangs a ladder of 16 units from vref at
+       0.8 V, with taps of 0, 0.25, 0.55 and 0.8 V at every corner. Its largest gate to channel
+       voltage is 1.705 V, at 1.5 V of tune and 1.8 Vpp on the tank, and the worst predicted
+       gain ratio is 1.505.
      - vco:spec:gain_ratio, vco:spec:stress
    * - 2
      - At ff with a 1.95 V board supply, bond wires and 2.4 mA of 170 MHz return current, the
@@ -141,3 +149,88 @@ pending rows that the core's benches will close.
        datasheet states a largest tune source resistance, and every core bench drives vtune
        and vbody through that resistance and their bond wires.
      - vco:spec:startup, vco:spec:swing, vco:spec:gain_mid_low
+
+Findings 13 to 19
+-----------------
+
+Finding 13 is one of the later findings, 14 to 16 came from the review of the changed plan,
+and 17 to 19 from a first-cut core netlist that the review ran. The section study
+(doc/varactor_sections.rst) covers the varactor's share of them. Its figures come from
+``make study`` and ``signoff sim signoff/primitives.toml lc_varactor`` at commit b556eaf, on
+the extracted varactor_medium.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - With the gates facing the tank and taps of at most 1.6 V, no section switches above
+       about 0.9 V of tune, so the gain collapses at the top of the range.
+     - High
+     - Gates on vtune, channels coupled to the tank by MIM and biased from ladder taps.
+     - The section study. With the same 12-finger sections, the gates on the tank side give a
+       worst ratio of 52.5 to 55.3 for three to five sections, and the gates on vtune 1.37 to
+       1.43, with stress at most 1.752 V and forward at most 0.291 V. The gain_ratio, stress
+       and forward rows of the core are pending (step 6).
+   * - 14
+     - A tail device with its drain on the source pin and its source and body on vss has
+       |Vds| and |Vbd| of about 1.95 V plus the rail bounce at ff and code 0.
+     - High
+     - A cascode nfet_01v8 in its own deep n-well with its body on its own source.
+     - Not built yet. The core's schematic and the stress row of the osc bench, with a unit
+       case of a device between a source pin that touches VDD and vss (step 6).
+   * - 15
+     - A C-V table swept with the channel at the body's level misplaces the top section's
+       step, because the body effect raises the threshold with the tap's height.
+     - Medium
+     - Two-dimensional tables at the body level under study, and a top tap whose step falls
+       inside the tune range at ss_cold.
+     - The cvmap bench and the study. On the extracted tables the step of a tap of 0 V lies at
+       0.450 V of tune at tt and of 0.8 V at 1.425 V, so the tap's height adds about 0.18 V to
+       the threshold. The chosen top tap of 0.8 V steps at 1.475 V at ss_cold, and a tap of
+       0.85 V would step above 1.5 V there. The method refuses a table that does not span the
+       swing (tests/test_largesignal.py).
+   * - 16
+     - A bias network of 100 ns leaves two halves of a tuning window 13 to 27 ppm apart, so
+       every window fails the 10 ppm settle test.
+     - Medium
+     - The bias network near 30 ns, the settling set from the slowest time constant, and the
+       bias resistors' tank loading charged to the start-up margin.
+     - Partly built. Each section's bias resistor with its tap's source resistance gives 30 ns
+       at tt, and the four load the tank with 24.1 kOhm (the study). The zero-crossing code
+       holds every window to 10 ppm, and every lc_varactor window passed it at tt, ss_cold and
+       ff_hot. Not built yet: the tuning bench's settling (step 6).
+   * - 17
+     - With one tail current for every code, the swing at code 0 reached 2.25 Vpp at ff, which
+       put an off bank switch over the stress and forward limits.
+     - High
+     - The swing at code 0 is held under about 1.8 Vpp at ff, for example by a tail slice
+       switched with each bank bit, with the start-up margin kept at code 7.
+     - Not built yet. The core's schematic and the osc bench (step 6). The study takes
+       1.8 Vpp as the largest tank swing, at which section 1's channel dips 0.235 V below
+       vbody.
+   * - 18
+     - With a coupling capacitor and no fixed capacitor, the coupling ratio falls as a section
+       turns on, and the worst ratio was 3.9 to 4.1 at ff.
+     - High
+     - Each section is modelled as connected, with a fixed capacitor at the channel node, and
+       a fourth section covers the top of the range.
+     - The study models the coupling ratio (fringetank/analysis/largesignal.py). The chosen
+       fixed capacitors hold it between 0.229 and 0.343 at 0.9 V of tune. The worst predicted
+       ratio is 1.505 at ff_hot, and the 1.3 to 1.5 V step at ff_hot gives 2.49 to 2.69 MHz/V
+       at code 0 and 0.90 to 0.98 MHz/V at code 7. The gain_ratio row at the ff corners is
+       pending (step 6).
+   * - 19
+     - Couplings of 1.5 to 3 fF a finger needed 450 fingers and 240 pF of decoupling on each of
+       vtune and vbody.
+     - High
+     - A swing close to constant over the codes, a larger coupling ratio, and a report of the
+       fingers, MIM area and device count.
+     - The study. The chosen varactor has 60 fingers, 68 MOS devices with the end dummies,
+       6453 um2 of coupling and fixed MIM and 25.2 pF of decoupling on each of vtune and vbody
+       (24778 um2 for both). The area stretch row is pending with the core's layout.

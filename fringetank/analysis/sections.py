@@ -136,6 +136,13 @@ def top_step(design, tables):
 
 
 # CASES
+def rest_of_tank(sections, tables, total):
+    """Tank capacitance besides the sections, so that tt at 0.9 V and small signal gives total."""
+    share = sum(largesignal.section_capacitance(tables["tt"], section, 0.9, 0.0, True).capacitance
+                for section in sections)
+    return total - share
+
+
 def evaluate(design, tables, phases=4096):
     """Predicted curves and bounds at every study corner, bank end and swing."""
     cases = []
@@ -143,11 +150,9 @@ def evaluate(design, tables, phases=4096):
     for corner in CORNERS:
         table = tables[corner]
         for code, total in TANKS.items():
-            # the rest of the tank is set so that tt at 0.9 V and small signal gives the code's total
-            share = sum(largesignal.section_capacitance(tables["tt"], section, 0.9, 0.0, True).capacitance
-                        for section in sections)
+            rest = rest_of_tank(sections, tables, total)
             for amplitude in sorted(set(SWINGS.values())):
-                keywords = dict(tank_amplitude=amplitude, fixed_capacitance=total - share, inductance=INDUCTANCE)
+                keywords = dict(tank_amplitude=amplitude, fixed_capacitance=rest, inductance=INDUCTANCE)
                 large = largesignal.predict(table, sections, TUNES, phases=phases, **keywords)
                 small = largesignal.predict(table, sections, TUNES, small_signal=True, **keywords)
                 cases.append(Case(corner, code, amplitude, large, small,
@@ -224,11 +229,10 @@ def mid_gain(design, tables):
     sections = sections_of(design)
     for corner in CORNERS:
         for code, total in TANKS.items():
-            share = sum(largesignal.section_capacitance(tables["tt"], section, 0.9, 0.0, True).capacitance
-                        for section in sections)
+            rest = rest_of_tank(sections, tables, total)
             for amplitude in sorted(set(SWINGS.values())):
                 curve = largesignal.predict(tables[corner], sections, (0.8, 1.0), tank_amplitude=amplitude,
-                                            fixed_capacitance=total - share, inductance=INDUCTANCE)
+                                            fixed_capacitance=rest, inductance=INDUCTANCE)
                 gains.append((curve.gains[0], corner, code, amplitude))
     return min(gains), max(gains)
 
@@ -310,12 +314,10 @@ def plots(tables, output):
     axes[0].legend(fontsize=6)
     for corner, colour in zip(CORNERS, ("black", "tab:blue", "tab:red")):
         for code, style in (("code 0", "-"), ("code 7", "--")):
-            total = TANKS[code]
             sections = sections_of(CHOSEN)
-            share = sum(largesignal.section_capacitance(tables["vtune"]["tt"], section, 0.9, 0.0, True).capacitance
-                        for section in sections)
             curve = largesignal.predict(tables["vtune"][corner], sections, TUNES, tank_amplitude=SWINGS[code],
-                                        fixed_capacitance=total - share, inductance=INDUCTANCE)
+                                        fixed_capacitance=rest_of_tank(sections, tables["vtune"], TANKS[code]),
+                                        inductance=INDUCTANCE)
             axes[1].plot(TUNES, [f / 1e6 - curve.frequencies[0] / 1e6 for f in curve.frequencies], style,
                          color=colour, label=f"{corner}, {code}")
     axes[1].set_xlabel("vtune (V)")

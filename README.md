@@ -14,9 +14,16 @@ On a machine with the tools below, two commands do all the work:
     make        # build every view and bench deck, and run the sign-off
     make test   # ring checks, unit tests, then `signoff run signoff/primitives.toml` whole
 
-`bash .ci/run` installs the Python package with its test extra (`pip install -e ".[test]"`),
-installs any missing system tool from Debian's packages, and calls `make test`. It prints
-signoff/pending last.
+The first `make` creates a virtual environment in .venv with `python3 -m venv` and installs
+the package there with its test extra (`pip install -e ".[test]"`). Every recipe then runs
+the interpreter of .venv, so a distribution's externally managed python3 works as well as a
+pyenv one. Another interpreter is picked with BOOTSTRAP, for example
+`rm -rf .venv && make BOOTSTRAP=/usr/bin/python3.13`. At commit b556eaf, `bash .ci/run` on a
+fresh clone with a PATH whose python3 is Debian's /usr/bin/python3 (3.13, externally managed)
+ran green in 6 min 42 s with `taskset -c 0,1`, and .venv held Python 3.13.5.
+
+`bash .ci/run` installs any missing system tool from Debian's packages (python3-venv
+included) and calls `make test`. It prints signoff/pending last.
 
 ## Tools the project needs
 
@@ -129,6 +136,8 @@ deck on Magic's extracted netlist at the seven corners of signoff/primitives.lim
 | mirror | mirror_medium | DC, 30 uA into in, out swept from 0.3 to 1.2 V | error_pct, error_low_pct, error_high_pct, vgs, out_ua | none |
 | bank | capbank_medium | an operating point and AC at 200 MHz from top at each of the eight codes; a transient of 12 cycles at code 0 with 0.5 V of 200 MHz on top | q_min, c_unit_ff, lsb_ff, mid_sag_mv, vgd_max_v, vbd_max_v, forward_max_v, gate_ripple_mv; dnl_lsb from the post script | bank_table.txt |
 | trim | trim_medium into mirror_medium | DC operating point at each of the eight codes, a on VDD, b into the mirror's diode, the mirror's output at 0.6 V | iref_ua, iout_ua, r_default_kohm; dnl_lsb and ratio from the post script | trim_table.txt |
+| cvmap | varactor_medium | AC at 200 MHz at each tune voltage from 0.3 to 1.5 V in 0.1 V steps, the swinging node from -0.5 to 2.0 V in 50 mV steps, body at 0 V: from the channel with the gate on vtune, and from the gate with the channel on vtune | cchannel_max_ff, cchannel_min_ff, cgate_max_ff, cgate_min_ff | cvmap_table.txt |
+| lc_varactor | varactor_medium as one core section | transients at 0.5, 0.6, 0.9, 1.0, 1.3 and 1.4 V of tune in a 200 MHz LC tank, with AC runs of a copy of the varactor and of the tank | from the post script: gain_tran, gain_large and gain_small at 0.5, 0.9 and 1.3 V (MHz/V), error_*_pct, error_max_pct, snr_overestimate_db, swing_tank_min_v, swing_channel_max_v | lc_cv.txt, lc_points.txt, lc_tran_*.txt |
 
 cv.ratio is the largest over the smallest capacitance seen from the gate, with channel and body
 at AC ground. The table holds that curve (cgate, in F) and the capacitance seen from the
@@ -184,6 +193,13 @@ within 10 percent, vbd_max_v and forward_max_v to the mid-rail level and the cou
 1 - C(0)/C(7) within 30 mV, and gate_ripple_mv to a separate AC run of the same deck within
 10 percent.
 
+The cvmap and lc_varactor benches serve the varactor section study (doc/varactor_sections.rst)
+and have no row. lc_varactor's post script, `python3 -m fringetank.analysis.prediction`, takes
+the carrier at each tune voltage from the zero-crossing code and predicts it from the AC runs
+with the large-signal method, and prints the transient gain, the large-signal and small-signal
+predictions, and the error of the large-signal one, for the pairs 0.5 to 0.6, 0.9 to 1.0 and
+1.3 to 1.4 V.
+
 tests/test_steps.py holds the step code to a hand-worked list and its refusal cases.
 tests/test_trim_bench.py holds the simulated string at tt to a hand calculation of one unit
 from the kit's model equations, and tests/test_mirror_bench.py holds the mirror's output to
@@ -217,6 +233,24 @@ inputs give a finite figure (a small-signal gain 10^400 times the large-signal o
 8000 dB). The Carson bandwidth, 2 (beta + 2) fm, refuses a result past the float range, and
 every function refuses an integer input beyond it.
 
+fringetank/analysis/largesignal.py holds equation 2 of the same paper (Section II-A), the
+average capacitance of a C-V curve under a sine swing, taken on 4096 phases of a table read
+from the cvmap bench. A section is modelled as the core connects it, with its coupling and
+fixed capacitors and a channel swing that follows the coupling ratio. The module predicts the
+tuning curve, the step gains and their ratio, and the channel swings, and refuses a table that
+does not span the swing, a missing point and a garbled field. tests/test_largesignal.py holds
+it to a constant C that comes back unchanged, a linear C(V) whose average is its mid value,
+and a quadratic one whose average is worked out in the test.
+
+fringetank/analysis/zerocross.py measures a frequency from the linearly interpolated rising
+crossings of a trace about its mean, over a window counted in cycles after a settling time
+counted in cycles. A window whose two halves differ by more than 10 ppm, too few crossings, a
+flat trace, and a missing or garbled table are refused, and a missing frequency is never
+printed. The core's benches will reuse it.
+
+fringetank/analysis/sections.py is the section study on the cvmap tables, and `make study`
+writes its tables and plot into doc/varactor_sections/.
+
 ## Finger sizes
 
 A finger size is probed with an ngspice operating point at tt, ss and ff before a drawer may
@@ -233,7 +267,13 @@ mirrors, trim strings and banks. signoff's LVS fails each guard ring with "the s
 because a tap ring has none. That item stays open as a `tool:` row, and the project's ring-net
 check (fringetank/checks/ring_net.py, run by `make test`) stands in for it. The cv, mirror, trim and
 bank benches meet their rows at every corner, the mirror and trim benches meet their mismatch
-rows over the 30 samples at tt, and the guard_ring_gap fault is caught. The bank
+rows over the 30 samples at tt, and the guard_ring_gap fault is caught. signoff does not run
+the cvmap and lc_varactor benches in `signoff run`, because no row uses them (its note says
+so), so they run on the extracted cell only with `signoff sim` and `make study`.
+tests/test_study_benches.py runs both decks on the schematic netlist at tt in `make test`, holds
+three cvmap points to a second simulation (the current of a slow ramp on the same node, within
+5 percent), and holds the lc_varactor prediction within the core's prediction limit of 25
+percent and each transient carrier within 0.1 percent of the tank's small-signal resonance. The bank
 bench meets both bank rows at every corner, so every row of the specification's primitives
 part is met.
 
@@ -297,6 +337,13 @@ against the hand figure of 658.8 fF, mid_sag_mv 65.6 against 66.0 mV, vbd_max_v 
 against 1.345 V from the mid-rail level and the coupling share, and q_min 147.2, so the
 extracted wiring takes about a third of the Q at tt.
 
+`bash .ci/run` on a fresh clone at b556eaf, with an empty HOME and `taskset -c 0,1`, took
+8 min 12 s (881 tests passed, 2 listed xfails), with the package installed into a new .venv.
+The study benches add no sign-off time, and `make study` took 69 s at the same commit with
+`taskset -c 4,5`. One `signoff sim signoff/primitives.toml lc_varactor --corner tt` took
+1 min 22 s at the same commit with `taskset -c 3`, on the extracted cell (six transients of
+0.85 us and the AC sweeps).
+
 `bash .ci/run` on a fresh clone at d08dfb9, with an empty HOME and `taskset -c 0,1`, took
 9 min 12 s (469 tests passed, 1 listed xfail). signoff's spec check took 466 s of it, nearly
 all in the bank bench, whose extracted netlist with wire resistance holds about 15,000
@@ -310,5 +357,6 @@ every package already installed (380 tests passed, 1 listed xfail). At the same 
 ## Documents
 
 - doc/design_review.rst: the findings of both reviews of the plan and what covers each.
+- doc/varactor_sections.rst: the varactor section study, both arrangements and the chosen sections.
 - doc/core.rst: rules the core must meet once it is drawn, and the coarse bank's currents and time constants.
 - tests/misses.md: test cases that fail and are kept, with their reasons.
