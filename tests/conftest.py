@@ -38,3 +38,11 @@ def bench_at_tt(built, tmp_path_factory):
         return figures, folder
 
     return run
+
+
+def printed(out):
+    """Figures as the sign-off tool reads them, one "name = number" line each."""
+    lines = out.splitlines()
+    figures = dict(re.fullmatch(r"(\w+) = ([-+0-9.eE]+)", line).groups() for line in lines)
+    assert len(figures) == len(lines)
+    return {name: float(value) for name, value in figures.items()}

@@ -1,5 +1,4 @@
 import math
-import re
 import shutil
 
 import numpy as np
@@ -7,6 +6,7 @@ import pytest
 
 from fringetank.analysis.prediction import gains, main, predict, read_points, resonance, series, swing
 from fringetank.analysis.steps import TableError
+from conftest import printed
 
 TUNES = (0.5, 0.6, 0.9, 1.0, 1.3, 1.4)
 PAIRS = ((0.5, 0.6), (0.9, 1.0), (1.3, 1.4))
@@ -125,13 +125,6 @@ def run(folder, monkeypatch, capsys, *arguments):
     code = main(list(arguments))
     out, err = capsys.readouterr()
     return code, out, err
-
-
-def printed(out):
-    lines = out.splitlines()
-    figures = dict(re.fullmatch(r"(\w+) = ([-+0-9.eE]+)", line).groups() for line in lines)
-    assert len(figures) == len(lines)
-    return {name: float(value) for name, value in figures.items()}
 
 
 # RESONANCE

@@ -1,4 +1,3 @@
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -6,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from fringetank.analysis.steps import TableError, dnl_lsb, main, read_table, span_ratio, step_errors
+from conftest import printed
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "steps"
@@ -29,14 +29,6 @@ def run(folder, monkeypatch, capsys, *arguments):
     code = main(list(arguments))
     out, err = capsys.readouterr()
     return code, out, err
-
-
-def printed(out):
-    """Figures as the sign-off tool reads them, one "name = number" line each."""
-    lines = out.splitlines()
-    figures = dict(re.fullmatch(r"(\w+) = ([-+0-9.eE]+)", line).groups() for line in lines)
-    assert len(figures) == len(lines)
-    return {name: float(value) for name, value in figures.items()}
 
 
 # HAND-WORKED TABLE

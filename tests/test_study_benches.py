@@ -5,6 +5,7 @@ import pytest
 
 from fringetank.analysis import largesignal, prediction, zerocross
 from fringetank.tech import sky130
+from conftest import printed
 
 
 @pytest.fixture(scope="module")
@@ -90,8 +91,7 @@ def test_cvmap_against_a_ramp(cvmap_run, built, tmp_path, view, swept, held, tun
 def test_lc_prediction_within_the_prediction_row(lc_run, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(lc_run))
     assert prediction.main([]) == 0
-    figures = dict((name, float(value)) for name, value in
-                   re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.MULTILINE))
+    figures = printed(capsys.readouterr().out)
     # 25 % is the specification's limit for the core's prediction row
     assert figures["error_max_pct"] < 25
     assert figures["gain_small_0p9_mhz_v"] > figures["gain_large_0p9_mhz_v"]
