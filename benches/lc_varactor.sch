@@ -18,7 +18,7 @@ C {lab_pin.sym} -280 110 0 0 {name=l4 sig_type=std_logic lab=lossy}
 C {res.sym} -160 80 0 0 {name=rloss value=\{rloss\} m=1}
 C {lab_pin.sym} -160 50 0 0 {name=l5 sig_type=std_logic lab=lossy}
 C {lab_pin.sym} -160 110 0 0 {name=l6 sig_type=std_logic lab=vdd}
-C {capa.sym} -40 80 0 0 {name=ctank value=5.6p m=1}
+C {capa.sym} -40 80 0 0 {name=ctank value=6.1p m=1}
 C {lab_pin.sym} -40 50 0 0 {name=l7 sig_type=std_logic lab=tank}
 C {gnd.sym} -40 110 0 0 {name=l8 lab=GND}
 C {bsource.sym} 80 80 0 0 {name=bcore VAR=I FUNC="icore*tanh(gcore*(v(tank)-v(vdd))/icore)" m=1}
@@ -36,13 +36,13 @@ C {lab_pin.sym} -80 300 0 0 {name=l16 sig_type=std_logic lab=chan}
 C {lab_pin.sym} -80 340 0 0 {name=l17 sig_type=std_logic lab=body}
 C {lab_pin.sym} 80 260 0 1 {name=l18 sig_type=std_logic lab=vdd}
 C {gnd.sym} 80 300 0 0 {name=l19 lab=GND}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -400 480 0 0 {name=ccouple W=21 L=21 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 480 0 0 {name=ccouple W=12 L=12 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} -400 450 0 0 {name=l20 sig_type=std_logic lab=tank}
 C {lab_pin.sym} -400 510 0 0 {name=l21 sig_type=std_logic lab=chan}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -280 480 0 0 {name=cfixed W=28 L=28 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -280 480 0 0 {name=cfixed W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} -280 450 0 0 {name=l22 sig_type=std_logic lab=chan}
 C {gnd.sym} -280 510 0 0 {name=l23 lab=GND}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} -160 480 0 0 {name=rbias L=1.5 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -160 480 0 0 {name=rbias L=5.8 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
 C {lab_pin.sym} -160 450 0 0 {name=l24 sig_type=std_logic lab=tap}
 C {lab_pin.sym} -160 510 0 0 {name=l25 sig_type=std_logic lab=chan}
 C {gnd.sym} -180 480 0 0 {name=l26 lab=GND}
@@ -55,7 +55,7 @@ C {lab_pin.sym} 80 510 0 0 {name=l30 sig_type=std_logic lab=gate}
 C {vsource.sym} 200 480 0 0 {name=vtune value="dc 0.9"}
 C {lab_pin.sym} 200 450 0 0 {name=l31 sig_type=std_logic lab=tune}
 C {gnd.sym} 200 510 0 0 {name=l32 lab=GND}
-C {vsource.sym} 320 480 0 0 {name=vtap value=0.4}
+C {vsource.sym} 320 480 0 0 {name=vtap value=0.35}
 C {lab_pin.sym} 320 450 0 0 {name=l33 sig_type=std_logic lab=tap}
 C {gnd.sym} 320 510 0 0 {name=l34 lab=GND}
 C {vsource.sym} 440 480 0 0 {name=vbody value=0}
@@ -70,16 +70,16 @@ C {gnd.sym} 80 700 0 0 {name=l41 lab=GND}
 C {vsource.sym} -400 880 0 0 {name=vg2 value="dc 0.9"}
 C {lab_pin.sym} -400 850 0 0 {name=l42 sig_type=std_logic lab=g2}
 C {gnd.sym} -400 910 0 0 {name=l43 lab=GND}
-C {vsource.sym} -280 880 0 0 {name=vc2 value="dc 0.4 ac 0"}
+C {vsource.sym} -280 880 0 0 {name=vc2 value="dc 0.35 ac 0"}
 C {lab_pin.sym} -280 850 0 0 {name=l44 sig_type=std_logic lab=c2}
 C {gnd.sym} -280 910 0 0 {name=l45 lab=GND}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -160 880 0 0 {name=ccopy W=21 L=21 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -160 880 0 0 {name=ccopy W=12 L=12 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} -160 850 0 0 {name=l46 sig_type=std_logic lab=m1}
 C {gnd.sym} -160 910 0 0 {name=l47 lab=GND}
 C {vsource.sym} -40 880 0 0 {name=vm1 value="dc 0 ac 0"}
 C {lab_pin.sym} -40 850 0 0 {name=l48 sig_type=std_logic lab=m1}
 C {gnd.sym} -40 910 0 0 {name=l49 lab=GND}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 80 880 0 0 {name=cfcopy W=28 L=28 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 80 880 0 0 {name=cfcopy W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 80 850 0 0 {name=l50 sig_type=std_logic lab=m2}
 C {gnd.sym} 80 910 0 0 {name=l51 lab=GND}
 C {vsource.sym} 200 880 0 0 {name=vm2 value="dc 0 ac 0"}
@@ -94,7 +94,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=17
 let freq = 200e6
-let tap = 0.4
+let tap = 0.35
 let points = 6
 let nodes = 51
 

@@ -4,6 +4,7 @@ import shutil
 import numpy as np
 import pytest
 
+from fringetank.analysis import prediction
 from fringetank.analysis.prediction import gains, main, predict, read_points, resonance, series, swing
 from fringetank.analysis.steps import TableError
 from conftest import printed
@@ -11,7 +12,7 @@ from conftest import printed
 TUNES = (0.5, 0.6, 0.9, 1.0, 1.3, 1.4)
 PAIRS = ((0.5, 0.6), (0.9, 1.0), (1.3, 1.4))
 LABELS = {0.5: "0p5", 0.9: "0p9", 1.3: "1p3"}
-TAP = 0.4
+TAP = prediction.TAP  # the bench's tap
 OMEGA = 2 * math.pi * 200e6  # AC runs of the deck
 
 INDUCTANCE = 100e-9

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from fringetank.analysis.largesignal import CvTable, Prediction, Section
-from fringetank.analysis.sections import (BODY, CORNERS, FORWARD_LIMIT, INDUCTANCE, STRESS_LIMIT, TANKS, TAP_LIMIT,
+from fringetank.analysis import sections
+from fringetank.analysis.sections import (BODY, SWINGS, CORNERS, FORWARD_LIMIT, INDUCTANCE, STRESS_LIMIT, TANKS, TAP_LIMIT,
                                           TUNES, Case, Design, area, bias_network, evaluate, feasible, forward,
                                           ladder_resistance, main, read_tables, score, search, sections_of, step_point,
                                           stress, top_step, worst)
@@ -22,6 +23,7 @@ TABLE_CHANNEL = tuple(round(-0.5 + 0.05 * k, 9) for k in range(51))
 EDGE_HEIGHT = 0.2
 EDGE_WIDTH = 0.06
 THRESHOLDS = {"tt": 0.475, "ss_cold": 0.525, "ff_hot": 0.425}
+LARGEST = max(SWINGS.values())  # peak tank swing of the study
 
 
 def design(taps, arrangement="vtune", coupling=PF, fixed=0.2 * PF, fingers=12):
@@ -74,6 +76,12 @@ def write_edge_corners(folder):
         write_table(folder / corner / "cvmap_table.txt", TABLE_TUNES, TABLE_CHANNEL, cchannel,
                     lambda t, v: 2 * cchannel(t, v))
     return folder
+
+
+@pytest.fixture
+def no_budget(monkeypatch):
+    """Lift the tank budget for cases about the other bounds, whose tables are of 1 pF a section."""
+    monkeypatch.setattr(sections, "TANK_BUDGET", 1.0)
 
 
 @pytest.fixture(scope="module")
@@ -381,18 +389,19 @@ def test_evaluate_of_design_inside_bounds(smooth):
 
     # worst bounds at ss_cold and 0.9 V, where the varactor is smallest and the coupling ratio largest
     _, stress_max, forward_max = worst(cases)
-    assert stress_max == pytest.approx(1.1 + 0.9 / (1.2 + 0.9 * (1 + SLOPE * 1.1)), rel=1e-9, abs=0)
-    assert forward_max == pytest.approx(0.9 / (1.2 + 0.9 * (1 + SLOPE * -0.1)) - 0.4, rel=1e-9, abs=0)
+    assert stress_max == pytest.approx(1.1 + LARGEST / (1.2 + 0.9 * (1 + SLOPE * 1.1)), rel=1e-9, abs=0)
+    assert forward_max == pytest.approx(LARGEST / (1.2 + 0.9 * (1 + SLOPE * -0.1)) - 0.4, rel=1e-9, abs=0)
 
 
 def test_evaluate_past_forward_limit(smooth):
-    # tap 0 at ss_cold and 0.3 V: the coupling ratio is 1 / (1.2 + 0.954), so the swing is 0.418 V
+    # tap 0 at ss_cold and 0.3 V: the coupling ratio is 1 / (1.2 + 0.954), so the largest swing of
+    # 0.75 V gives 0.348 V at the channel
     candidate = design([0.0, 0.6, 1.2])
     cases = evaluate(candidate, smooth, 512)
     assert not feasible(candidate, cases)
     ratio, stress_max, forward_max = worst(cases)
     assert math.isfinite(ratio.prediction.gain_ratio)
-    assert forward_max == pytest.approx(0.9 / (1.2 + 0.9 * (1 + SLOPE * 0.3)), rel=1e-9, abs=0)
+    assert forward_max == pytest.approx(LARGEST / (1.2 + 0.9 * (1 + SLOPE * 0.3)), rel=1e-9, abs=0)
     assert forward_max > FORWARD_LIMIT and stress_max < STRESS_LIMIT
 
 
@@ -432,7 +441,7 @@ def test_values_a_section_of_wrong_length_refused(smooth, name, count):
 
 
 # SCORE
-def test_score_of_design_inside_bounds(edge):
+def test_score_of_design_inside_bounds(no_budget, edge):
     candidate = design([0.4, 0.7, 0.95])
     value, cases = score(candidate, edge)
     assert len(cases) == 12
@@ -445,7 +454,7 @@ def test_score_of_design_inside_bounds(edge):
     assert top_step(candidate, edge) == pytest.approx(1.475, rel=1e-9, abs=0)
 
 
-def test_score_of_top_tap_above_the_range_is_infinite(edge):
+def test_score_of_top_tap_above_the_range_is_infinite(no_budget, edge):
     # the top row of 1.5 V has its edge at 0.975 V at ss_cold and 1.025 V at tt, so tap 1.0 V
     # steps inside the range at tt and above it at ss_cold
     lower, higher = design([0.4, 0.7, 0.95]), design([0.4, 0.7, 1.0])
@@ -465,7 +474,7 @@ def test_top_step_takes_the_highest_tap(edge, taps, point):
     assert found == (None if point is None else pytest.approx(point, rel=1e-9, abs=0))
 
 
-def test_score_past_forward_limit_is_infinite(edge):
+def test_score_past_forward_limit_is_infinite(no_budget, edge):
     candidate = design([0.0, 0.6, 0.9])
     value, cases = score(candidate, edge)
     assert value == math.inf
@@ -486,7 +495,7 @@ def test_score_of_table_without_edge_raises(smooth):
         score(design([0.4, 0.8, 1.2]), smooth)
 
 
-def test_score_of_tank_arrangement_needs_no_step(smooth):
+def test_score_of_tank_arrangement_needs_no_step(no_budget, smooth):
     candidate = design([0.4, 0.8, 1.2], arrangement="tank")
     value, cases = score(candidate, smooth)
     assert math.isfinite(value)
@@ -495,7 +504,7 @@ def test_score_of_tank_arrangement_needs_no_step(smooth):
 
 # SEARCH
 @pytest.mark.parametrize("taps", [(0.3, 0.8), (0.05, 0.1)], ids=["spread", "lowest two close to 0"])
-def test_search_keeps_or_lowers_the_score(edge, taps):
+def test_search_keeps_or_lowers_the_score(no_budget, edge, taps):
     # from 0.05 and 0.1 V the second tap can step 0.1 V below the first, which must stay refused
     # two rounds a step keep the search short, because each score iterates the swings on the edge table
     start = design(taps, coupling=0.3 * PF)
@@ -581,3 +590,17 @@ def test_report_refuses_a_missing_folder(tmp_path, capsys):
 def test_report_refuses_wrong_arguments(capsys):
     assert main(["only-one"]) == 1
     assert "usage" in capsys.readouterr().err
+
+
+# TANK BUDGET
+@pytest.mark.parametrize("factor, finite", [(1 + 1e-9, True), (1 - 1e-9, False)], ids=["under", "just past"])
+def test_tank_budget(edge, monkeypatch, factor, finite):
+    candidate = design([0.4, 0.7, 0.95])
+    share = sections.tank_share(candidate, edge)
+    # three sections of Cc 1 pF in series with 0.2 pF and the table's value at tt, 0.9 V and each tap
+    hand = sum(PF * (0.2 + value) / (1 + 0.2 + value) for value in
+               (1 + SLOPE * (0.9 - tap) + EDGE_HEIGHT / (1 + math.exp(-(0.9 - tap - THRESHOLDS["tt"]) / EDGE_WIDTH))
+                for tap in (0.4, 0.7, 0.95)))
+    assert share == pytest.approx(hand, rel=1e-3, abs=0)
+    monkeypatch.setattr(sections, "TANK_BUDGET", share * factor)
+    assert math.isfinite(score(candidate, edge)[0]) == finite

@@ -7,7 +7,7 @@ from pathlib import Path
 from fringetank.analysis import fm, largesignal, zerocross
 from fringetank.analysis.steps import read_columns
 
-TAP = 0.4
+TAP = 0.35
 PAIRS = ((0.5, 0.6), (0.9, 1.0), (1.3, 1.4))
 SETTLE_CYCLES = 20  # after the 0.3 us the deck does not save
 WINDOW_CYCLES = 80

@@ -14,12 +14,18 @@ FORWARD_LIMIT = 0.3
 TAP_LIMIT = 1.6
 TABLE_FINGERS = 12  # varactor_medium, the cell the cvmap bench measures
 
-# Whole-tank capacitance at mid tune for the two ends of the bank, and the tank's peak swing at
-# each, from the plan's first-cut sizing (0.66 Vpp at code 7 and ss_cold, at most 1.8 Vpp at
-# code 0 and ff_hot once a tail slice follows the code).
+# Whole-tank capacitance at mid tune for the two ends of the bank, from the plan's first-cut
+# sizing, and the tank's peak swing. The first cut gives 0.66 Vpp at code 7 and ss_cold. The
+# reference current is about 1.9 times higher at ff_hot, and a tail slice switched with each bank
+# bit holds code 0 near code 7, so the core must keep its swing between 0.66 and 1.5 Vpp.
 TANKS = {"code 0": 4.9e-12, "code 7": 9.7e-12}
-SWINGS = {"code 7": 0.33, "code 0": 0.9}
+SWINGS = {"code 7": 0.33, "code 0": 0.75}
 BODY = 0.0
+
+# The sections' small-signal share of the tank at tt and 0.9 V of tune. At code 0 the tank holds
+# 4.9 pF, of which C1 and C2 in series take 3.1 pF (6.2 pF each), the bank 0.60 pF (C(0) of the
+# bank bench at tt), the tank pad 0.3 pF and M1 about 0.15 pF, which leaves about 0.75 pF.
+TANK_BUDGET = 0.6e-12
 
 COLUMNS = {"vtune": "cchannel", "tank": "cgate"}
 
@@ -135,6 +141,12 @@ def top_step(design, tables):
     return step_point(tables["ss_cold"], max(design.taps))
 
 
+def tank_share(design, tables):
+    """Small-signal capacitance the sections present to the tank at tt and 0.9 V of tune."""
+    return sum(largesignal.section_capacitance(tables["tt"], section, 0.9, 0.0, True).capacitance
+               for section in sections_of(design))
+
+
 # CASES
 def rest_of_tank(sections, tables, total):
     """Tank capacitance besides the sections, so that tt at 0.9 V and small signal gives total."""
@@ -171,19 +183,22 @@ def feasible(design, cases):
 
 
 # SEARCH
-def score(design, tables, phases=512):
+def score(design, tables, phases=512, budget=None):
+    """Worst gain ratio of a design inside every bound, or inf; budget None is TANK_BUDGET."""
+    budget = TANK_BUDGET if budget is None else budget
     try:
         cases = evaluate(design, tables, phases)
     except ValueError:
         return math.inf, None
     ratio = worst(cases)[0].prediction.gain_ratio
     inside = design.arrangement != "vtune" or top_step(design, tables) is not None
-    return (ratio if feasible(design, cases) and inside else math.inf), cases
+    fits = tank_share(design, tables) <= budget
+    return (ratio if feasible(design, cases) and inside and fits else math.inf), cases
 
 
-def search(design, tables, steps=(0.1, 0.05), rounds=20):
+def search(design, tables, steps=(0.1, 0.05), rounds=20, budget=None):
     """Coordinate descent on the taps, on a grid of 50 mV, from the given start."""
-    best, _ = score(design, tables)
+    best, _ = score(design, tables, budget=budget)
     for step in steps:
         for _ in range(rounds):
             moved = False
@@ -193,7 +208,7 @@ def search(design, tables, steps=(0.1, 0.05), rounds=20):
                 if taps[index] < 0 or taps != sorted(taps) or len(set(taps)) != len(taps):
                     continue
                 trial = replace(design, taps=tuple(taps))
-                value, _ = score(trial, tables)
+                value, _ = score(trial, tables, budget=budget)
                 if value < best:
                     best, design, moved = value, trial, True
             if not moved:
@@ -207,8 +222,8 @@ def even_taps(count, low, high):
 
 # CHOSEN DESIGN
 PICO = 1e-12
-CHOSEN = Design("vtune", (0.0, 0.25, 0.55, 0.8), (1.6 * PICO, 0.9 * PICO, 0.9 * PICO, 0.9 * PICO),
-                (4.0 * PICO, 1.6 * PICO, 1.6 * PICO, 1.6 * PICO), (24, 12, 12, 12))
+CHOSEN = Design("vtune", (0.0, 0.35, 0.8), (0.35 * PICO, 0.3 * PICO, 0.3 * PICO), (0.4 * PICO, 0.1 * PICO, 0.1 * PICO),
+                (12, 10, 10))
 VREF = 0.8
 LADDER_UNITS = 16  # 50 mV a unit from vss to vref
 LADDER_UNIT_OHM = 1000.0
@@ -284,13 +299,14 @@ def comparison(tables):
     rows = []
     for arrangement, starts in STARTS.items():
         for count, taps in starts.items():
-            start = Design(arrangement, taps, 0.9 * PICO, 1.6 * PICO)
-            design, value = search(start, tables[arrangement])
+            start = Design(arrangement, taps, 0.3 * PICO, 0.1 * PICO, 10)
+            design, value = search(start, tables[arrangement], budget=math.inf)
             cases = evaluate(design, tables[arrangement])
             case, stress_max, forward_max = worst(cases)
             rows.append((arrangement, count, ", ".join(f"{tap:.2f}" for tap in design.taps),
                          f"{case.prediction.gain_ratio:.2f}", f"{case.corner}, {case.code}, {case.amplitude:g} V",
-                         f"{stress_max:.3f}", f"{forward_max:.3f}"))
+                         f"{stress_max:.3f}", f"{forward_max:.3f}",
+                         f"{tank_share(design, tables[arrangement]) / PICO:.3f}"))
     return rows
 
 
@@ -342,8 +358,8 @@ def main(argv=None):
 
         # ARRANGEMENTS
         lines += ["Arrangements", "------------", ""]
-        lines += table(("gates on", "sections", "taps (V)", "worst ratio", "where", "stress (V)", "forward (V)"),
-                       comparison(tables))
+        lines += table(("gates on", "sections", "taps (V)", "worst ratio", "where", "stress (V)", "forward (V)",
+                        "tank share (pF)"), comparison(tables))
 
         # CHOSEN CASES
         cases = evaluate(CHOSEN, tables["vtune"])
@@ -375,7 +391,9 @@ def main(argv=None):
                         "R (kOhm)", "tap source (kOhm)", "tau (ns)", "tank load (kOhm)"), rows)
         loads = [row["loading"] for row in bias_network(CHOSEN, tables["vtune"])]
         parts = area(CHOSEN)
-        lines += [f"All four bias paths together load the tank with {1 / sum(1 / load for load in loads) / 1e3:.1f} kOhm.",
+        lines += [f"The bias paths together load the tank with {1 / sum(1 / load for load in loads) / 1e3:.1f} kOhm.",
+                  f"The sections present {tank_share(CHOSEN, tables['vtune']) / PICO:.3f} pF to the tank at tt and "
+                  f"0.9 V of tune, against a budget of {TANK_BUDGET / PICO:.2f} pF.",
                   f"The varactor has {parts['fingers']} fingers and {parts['devices']} MOS devices with the end "
                   f"dummies, {parts['channel_mim_um2']:.0f} um2 of coupling and fixed MIM, and "
                   f"{parts['decoupling_f'] / PICO:.1f} pF of decoupling on each of vtune and vbody "
