@@ -17,7 +17,7 @@ Varactor bias
 Varactor
 --------
 
-The section study (doc/varactor_sections.rst) chose four sections with their gates on vtune and
+The section study (doc/varactor_sections.rst) chose three sections with their gates on vtune and
 their channels coupled to the tank. Every section is a varactor cell of the library with W 5 um,
 L 1 um fingers.
 
@@ -32,41 +32,37 @@ L 1 um fingers.
      - Bias resistor (kOhm)
    * - 1
      - 0.00 (vss)
-     - 24
-     - 1.6
-     - 4.0
-     - 4.3
+     - 12
+     - 0.35
+     - 0.40
+     - 20.9
    * - 2
-     - 0.25
-     - 12
-     - 0.9
-     - 1.6
-     - 6.4
+     - 0.35
+     - 10
+     - 0.30
+     - 0.10
+     - 36.3
    * - 3
-     - 0.55
-     - 12
-     - 0.9
-     - 1.6
-     - 7.8
-   * - 4
      - 0.80 (vref)
-     - 12
-     - 0.9
-     - 1.6
-     - 11.5
+     - 10
+     - 0.30
+     - 0.10
+     - 60.0
 
 - The taps come from a ladder of 16 res_xhigh_po units of about 1 kOhm from vss to vref, with
   vref held by the board at 0.8 V, so the ladder draws about 50 uA from vref. Each tap is a
   whole number of units, and the top tap is vref itself.
 - vbody is held at 0 V by the board.
+- The sections present about 0.56 pF to the tank at tt. The tank's budget at code 0 takes C1
+  and C2 of 6.2 pF each, so that the band still reaches its top.
+- The study holds the tank's swing between 0.66 and 1.5 Vpp at every code and corner, which a
+  tail slice switched with each bank bit must give. Section 1's channel dips 0.257 V below
+  vbody at 1.5 Vpp, so the forward bound is reached near 1.75 Vpp.
 - Each bias resistor, with its tap's source resistance, gives the channel node a time constant
-  of 30 ns at tt. Together the four bias paths load the tank with about 24 kOhm, which the
+  of 30 ns at tt. Together the three bias paths load the tank with about 78 kOhm, which the
   start-up margin must carry.
-- The channel swing must stay under 0.3 V below vbody. Section 1's channel dips 0.235 V below
-  vbody at 1.8 Vpp on the tank in the study, so the tank may swing about 2.3 Vpp before the
-  forward bound is reached.
-- vtune and vbody each have at least 25 pF of MIM to vss, ten times the gate capacitance of
-  the 60 fingers.
+- vtune and vbody each have at least 13.4 pF of MIM to vss, ten times the gate capacitance of
+  the 32 fingers.
 
 Devices across the rails
 ------------------------

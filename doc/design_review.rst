@@ -35,9 +35,9 @@ step that adds it, and the matching row stays on signoff/pending until then.
      - One varactor section gives a worst step-gain ratio of 4 to 20 against the limit of 3.
      - High
      - Three or more sections on staggered ladder taps, with the body level chosen by a study.
-     - Partly built. The section study (doc/varactor_sections.rst, step 5) chose four sections
-       with their gates on vtune, which predict a worst ratio of 1.505 at ff_hot, code 0 and
-       1.8 Vpp, from the cvmap bench's extracted tables at commit b556eaf. Not built yet: the
+     - Partly built. The section study (doc/varactor_sections.rst, step 5) chose three
+       sections with their gates on vtune, which predict a worst ratio of 1.512 at ss_cold,
+       code 7 and 0.66 Vpp, from the cvmap bench's extracted tables at commit 520bb64. Not built yet: the
        gain_ratio row of the tuning bench on the core (vco:spec:gain_ratio).
    * - 3
      - At ff with the inductor 5 percent low, the lowest carrier sat at 174.8 to 175.5 MHz,
@@ -126,10 +126,10 @@ pending rows that the core's benches will close.
        tune leave 0.3 V of gate amplitude under the stress limit. The case holds.
      - The ladder is fed from a fixed level of at most 1.6 V, and the section study uses each
        corner's real taps, temperature and swing, with stress as a bound. The study
-       (doc/varactor_sections.rst, at commit b556eaf) hangs a ladder of 16 units from vref at
-       0.8 V, with taps of 0, 0.25, 0.55 and 0.8 V at every corner. Its largest gate to channel
-       voltage is 1.705 V, at 1.5 V of tune and 1.8 Vpp on the tank, and the worst predicted
-       gain ratio is 1.505.
+       (doc/varactor_sections.rst, at commit 520bb64) hangs a ladder of 16 units from vref at
+       0.8 V, with taps of 0, 0.35 and 0.8 V at every corner. Its largest gate to channel
+       voltage is 1.680 V, at 1.5 V of tune and 1.5 Vpp on the tank at ff_hot, and the worst
+       predicted gain ratio is 1.512.
      - vco:spec:gain_ratio, vco:spec:stress
    * - 2
      - At ff with a 1.95 V board supply, bond wires and 2.4 mA of 170 MHz return current, the
@@ -156,7 +156,7 @@ Findings 13 to 19
 Finding 13 is one of the later findings, 14 to 16 came from the review of the changed plan,
 and 17 to 19 from a first-cut core netlist that the review ran. The section study
 (doc/varactor_sections.rst) covers the varactor's share of them. Its figures come from
-``make study`` and ``signoff sim signoff/primitives.toml lc_varactor`` at commit b556eaf, on
+``make study`` and ``signoff sim signoff/primitives.toml lc_varactor`` at commit 520bb64, on
 the extracted varactor_medium.
 
 .. list-table::
@@ -173,9 +173,9 @@ the extracted varactor_medium.
        about 0.9 V of tune, so the gain collapses at the top of the range.
      - High
      - Gates on vtune, channels coupled to the tank by MIM and biased from ladder taps.
-     - The section study. With the same 12-finger sections, the gates on the tank side give a
-       worst ratio of 52.5 to 55.3 for three to five sections, and the gates on vtune 1.37 to
-       1.43, with stress at most 1.752 V and forward at most 0.291 V. The gain_ratio, stress
+     - The section study. With the same 10-finger sections, the gates on the tank side give a
+       worst ratio of 66.7 to 84.0 for three to five sections, and the gates on vtune 1.64 to
+       1.73, with stress at most 1.630 V and forward at most 0.279 V. The gain_ratio, stress
        and forward rows of the core are pending (step 6).
    * - 14
      - A tail device with its drain on the source pin and its source and body on vss has
@@ -202,7 +202,7 @@ the extracted varactor_medium.
      - The bias network near 30 ns, the settling set from the slowest time constant, and the
        bias resistors' tank loading charged to the start-up margin.
      - Partly built. Each section's bias resistor with its tap's source resistance gives 30 ns
-       at tt, and the four load the tank with 24.1 kOhm (the study). The zero-crossing code
+       at tt, and the three load the tank with 77.7 kOhm (the study). The zero-crossing code
        holds every window to 10 ppm, and every lc_varactor window passed it at tt, ss_cold and
        ff_hot. Not built yet: the tuning bench's settling (step 6).
    * - 17
@@ -212,25 +212,27 @@ the extracted varactor_medium.
      - The swing at code 0 is held under about 1.8 Vpp at ff, for example by a tail slice
        switched with each bank bit, with the start-up margin kept at code 7.
      - Not built yet. The core's schematic and the osc bench (step 6). The study takes
-       1.8 Vpp as the largest tank swing, at which section 1's channel dips 0.235 V below
-       vbody.
+       1.5 Vpp as the largest tank swing at any code, at which section 1's channel dips
+       0.257 V below vbody.
    * - 18
      - With a coupling capacitor and no fixed capacitor, the coupling ratio falls as a section
        turns on, and the worst ratio was 3.9 to 4.1 at ff.
      - High
-     - Each section is modelled as connected, with a fixed capacitor at the channel node, and
-       a fourth section covers the top of the range.
-     - The study models the coupling ratio (fringetank/analysis/largesignal.py). The chosen
-       fixed capacitors hold it between 0.229 and 0.343 at 0.9 V of tune. The worst predicted
-       ratio is 1.505 at ff_hot, and the 1.3 to 1.5 V step at ff_hot gives 2.49 to 2.69 MHz/V
-       at code 0 and 0.90 to 0.98 MHz/V at code 7. The gain_ratio row at the ff corners is
-       pending (step 6).
+     - Each section is modelled as connected, with a fixed capacitor at the channel node. The
+       review proposed a fourth section near 1.1 V, and the study meets the row with three,
+       whose top section steps at 1.35 to 1.475 V over the corners.
+     - The study models the coupling ratio (fringetank/analysis/largesignal.py). At 0.9 V of
+       tune and tt it is 0.243 for section 1, which carries the larger fixed capacitor, and
+       0.403 and 0.600 for the upper two. The worst predicted ratio is 1.512 at ss_cold and
+       1.501 at ff_hot, where the 1.3 to 1.5 V step gives 2.46 to 2.94 MHz/V at code 0 and 0.90
+       to 1.07 MHz/V at code 7. The gain_ratio row at the ff corners is pending (step 6).
    * - 19
      - Couplings of 1.5 to 3 fF a finger needed 450 fingers and 240 pF of decoupling on each of
        vtune and vbody.
      - High
      - A swing close to constant over the codes, a larger coupling ratio, and a report of the
        fingers, MIM area and device count.
-     - The study. The chosen varactor has 60 fingers, 68 MOS devices with the end dummies,
-       6453 um2 of coupling and fixed MIM and 25.2 pF of decoupling on each of vtune and vbody
-       (24778 um2 for both). The area stretch row is pending with the core's layout.
+     - The study. It holds the sections to 0.6 pF of the tank at code 0, and the chosen
+       varactor takes 0.564 pF with 32 fingers, 38 MOS devices with the end dummies, 764 um2 of
+       coupling and fixed MIM and 13.4 pF of decoupling on each of vtune and vbody (13215 um2
+       for both). The area stretch row is pending with the core's layout.
