@@ -15,7 +15,7 @@ ifeq ($(PYTHON),$(VENV)/bin/python3)
 INSTALLED = $(VENV)/installed
 endif
 
-.PHONY: all views cells probes rings guard signoff study test clean
+.PHONY: all views cells probes rings guard signoff study carriers test clean
 
 all: views signoff
 
@@ -56,12 +56,19 @@ study: views
 	done
 	$(PYTHON) -m fringetank.analysis.sections build/study/cvmap doc/varactor_sections
 
+# the carrier table from the osc bench's last signoff run, and the deck parameter made from it
+carriers: $(INSTALLED)
+	$(PYTHON) -m fringetank.carriers build/signoff/vco/spec/osc
+
 signoff: views
 	$(SIGNOFF) run signoff/primitives.toml
+	$(SIGNOFF) run signoff/vco.toml
 
 test: rings
 	$(PYTHON) -m pytest -q
 	$(SIGNOFF) run signoff/primitives.toml
+	$(SIGNOFF) run signoff/vco.toml
+	$(PYTHON) -m fringetank.carriers --check build/signoff/vco/spec/osc
 
 clean:
 	rm -rf build

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from fringetank import library
+from fringetank.core import vco_core
 from fringetank.tech import sky130
 from fringetank.writers import magic, xschem
 
@@ -51,7 +52,7 @@ def bench_decks(cells_dir, build):
     """Netlist every bench schematic into an ngspice deck, with the committed cell symbols."""
     for schematic in sorted(BENCHES.glob("*.sch")):
         netlist(schematic.stem, BENCHES, build / "benches", build / "log",
-                f"append XSCHEM_LIBRARY_PATH :{cells_dir}")
+                f"append XSCHEM_LIBRARY_PATH :{cells_dir}:{BENCHES / 'board'}")
         print(f"{schematic.stem}: bench deck written", flush=True)
 
 
@@ -92,6 +93,13 @@ def main(argv=None):
         layout(cell, build)
         netlist(name, cells_dir, build / "spice", build / "log")
         print(f"{name}: layout, schematic and netlist written", flush=True)
+    if not args.names:
+        core = vco_core()
+        write_xschem(core, build / "xschem")
+        if args.commit:
+            write_xschem(core, cells_dir)
+        netlist(core.name, cells_dir, build / "spice", build / "log")
+        print(f"{core.name}: schematic and netlist written, no layout yet", flush=True)
     bench_decks(cells_dir, build)
     return 0
 

@@ -1,0 +1,107 @@
+"""The VCO core's schematic, built from the library's primitives with the core's own parameters."""
+from fringetank.cell import Cell, Device
+from fringetank.primitives.capbank import capbank
+from fringetank.primitives.mirror import mirror
+from fringetank.primitives.trim import trim
+from fringetank.primitives.varactor import varactor
+
+PORTS = ["vdd", "vss", "tank", "source", "vtune", "vref", "vbody",
+         "bank[0]", "bank[1]", "bank[2]", "trim[0]", "trim[1]", "trim[2]"]
+
+PARAMETERS = {
+    # M1 and the cascode, nfet_01v8 fingers, each in its own deep n-well with its body on its source
+    "m1_w": 5.0, "m1_l": 0.15, "m1_fingers": 20,
+    "cascode_w": 5.0, "cascode_l": 0.15, "cascode_fingers": 4,
+    "cascode_divider": (3, 5),  # res_xhigh_po_0p35 units of L 35 um, vdd to the gate to vss
+
+    # reference and tail
+    "mirror_w": 6.0, "mirror_l": 5.0, "tail_ratio": 8,
+    "slices": (1, 1, 2),  # mirror units (four fingers each) that bank[0], bank[1] and bank[2] add
+    "slice_switch_fingers": 2,
+    "trim_l": 2.5, "trim_switch_fingers": 8,
+    "top_resistor_l": 2.5,  # res_xhigh_po_1p41 between vdd and the trim string
+
+    # coarse bank
+    "bank_unit": 18.0, "bank_switch_fingers": 24,
+
+    # varactor sections, from doc/varactor_sections.rst: tap in ladder units, fingers, coupling
+    # and fixed MIM sides in um, bias resistor length in um
+    "sections": ((0, 12, 13.0, 14.0, 2.85), (7, 10, 12.0, 7.0, 4.95), (16, 10, 12.0, 7.0, 8.15)),
+    "ladder_units": 16, "ladder_unit_l": 0.7,  # res_xhigh_po_1p41, about 1 kOhm a unit
+    "decoupling_unit": 30.0, "decoupling_units": 8,  # MIM units on each of vtune and vbody
+}
+
+
+def nfet(name, drain, gate, source, body, w, l, fingers):
+    return Device(name, "nfet_01v8", {"D": drain, "G": gate, "S": source, "B": body},
+                  {"W": w, "L": l, "nf": 1, "mult": fingers})
+
+
+def resistor(name, model, top, bottom, body, length):
+    return Device(name, model, {"P": top, "M": bottom, "B": body}, {"L": length, "mult": 1})
+
+
+def mim(name, top, bottom, side, units=1):
+    return Device(name, "cap_mim_m3_1", {"c0": top, "c1": bottom}, {"W": side, "L": side, "MF": units})
+
+
+def vco_core(name="vco_core", **changes):
+    """The Colpitts core: M1, cascode tail with bank slices, trim reference, bank and varactor."""
+    unknown = sorted(set(changes) - set(PARAMETERS))
+    if unknown:
+        raise ValueError(f"unknown core parameters {unknown}")
+    p = dict(PARAMETERS, **changes)
+    cell = Cell(name, ports=list(PORTS), params=p)
+
+    # M1
+    cell.devices.append(nfet("M1", "vdd", "tank", "source", "source", p["m1_w"], p["m1_l"], p["m1_fingers"]))
+
+    # REFERENCE
+    cell.devices.append(resistor("RTOP", "res_xhigh_po_1p41", "vdd", "ra", "vdd", p["top_resistor_l"]))
+    string = trim(f"{name}_trim", l=p["trim_l"], switch_nf=p["trim_switch_fingers"])
+    cell.place(string, "xtrim", 0, 0, {"a": "ra", "b": "iref", "vdd": "vdd",
+                                       **{f"trim[{bit}]": f"trim[{bit}]" for bit in range(3)}})
+
+    # TAIL
+    tail = mirror(f"{name}_mirror", w=p["mirror_w"], l=p["mirror_l"], ratio=p["tail_ratio"])
+    cell.place(tail, "xmirror", 0, 0, {"in": "iref", "out": "tail", "vss": "vss"})
+    for bit, units in enumerate(p["slices"]):
+        cell.devices.append(nfet(f"MSLICE{bit}", f"slice{bit}", "iref", "vss", "vss",
+                                 p["mirror_w"], p["mirror_l"], 4 * units))
+        cell.devices.append(nfet(f"MSWITCH{bit}", "tail", f"bank[{bit}]", f"slice{bit}", "vss",
+                                 5.0, 0.15, p["slice_switch_fingers"]))
+    cell.devices.append(nfet("MCASCODE", "source", "vcasc", "tail", "tail",
+                             p["cascode_w"], p["cascode_l"], p["cascode_fingers"]))
+    upper, lower = p["cascode_divider"]
+    chain = ["vdd"] + [f"casc_u{k}" for k in range(1, upper)] + ["vcasc"] + \
+        [f"casc_l{k}" for k in range(1, lower)] + ["vss"]
+    for index, (top, bottom) in enumerate(zip(chain, chain[1:])):
+        cell.devices.append(resistor(f"RCASC{index}", "res_xhigh_po_0p35", top, bottom, "vss", 35.0))
+    cell.devices.append(mim("CCASC", "vcasc", "vss", 10.0))
+
+    # BANK
+    bank = capbank(f"{name}_bank", unit=p["bank_unit"], switch_nf=p["bank_switch_fingers"])
+    cell.place(bank, "xbank", 0, 0, {"top": "tank", "vdd": "vdd", "vss": "vss",
+                                     **{f"bank[{bit}]": f"bank[{bit}]" for bit in range(3)}})
+
+    # VARACTOR LADDER
+    units = p["ladder_units"]
+    ladder = ["vss"] + [f"tap{k}" for k in range(1, units)] + ["vref"]
+    for index, (bottom, top) in enumerate(zip(ladder, ladder[1:])):
+        cell.devices.append(resistor(f"RLADDER{index}", "res_xhigh_po_1p41", top, bottom, "vss",
+                                     p["ladder_unit_l"]))
+
+    # VARACTOR SECTIONS
+    for index, (tap, fingers, coupling, fixed, bias) in enumerate(p["sections"], start=1):
+        channel = f"channel{index}"
+        section = varactor(f"{name}_var{index}", nf=fingers)
+        cell.place(section, f"xvar{index}", 0, 0, {"gate": "vtune", "channel": channel, "body": "vbody",
+                                                   "vdd": "vdd", "vss": "vss"})
+        cell.devices.append(mim(f"CCOUPLE{index}", "tank", channel, coupling))
+        cell.devices.append(mim(f"CFIXED{index}", channel, "vss", fixed))
+        cell.devices.append(resistor(f"RBIAS{index}", "res_xhigh_po_0p35", ladder[tap], channel, "vss", bias))
+
+    # DECOUPLING
+    for net in ("vtune", "vbody"):
+        cell.devices.append(mim(f"CDEC_{net.upper()}", net, "vss", p["decoupling_unit"], p["decoupling_units"]))
+    return cell
