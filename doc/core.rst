@@ -1,9 +1,55 @@
 VCO core
 ========
 
-The core is a common-drain NMOS Colpitts on a 1.8 V supply, as the plan describes it. It is
-not drawn yet. The rules below come from the second review of the plan (see
-doc/design_review.rst) and bind the core's schematic and layout when they are built.
+The core is a common-drain NMOS Colpitts on a 1.8 V supply, as the plan describes it.
+fringetank/core.py builds its schematic (cells/vco_core.sch and .sym, generated) from the
+library's primitives with the core's own parameters. It is not laid out yet. The rules below
+come from the reviews of the plan (see doc/design_review.rst) and bind the schematic and the
+layout.
+
+Schematic
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Parameters
+     - Nets
+   * - M1
+     - nfet_01v8, 20 fingers of W 5 um, L 0.15 um, in its own deep n-well
+     - drain vdd, gate tank, source and body on source
+   * - Cascode
+     - nfet_01v8, 4 fingers of W 5 um, L 0.15 um, in its own deep n-well
+     - drain source, gate vcasc, source and body on tail
+   * - Cascode gate
+     - 3 and 5 res_xhigh_po_0p35 units of L 35 um from vdd to vss, 10 by 10 um MIM to vss
+     - vcasc, 5/8 of VDD
+   * - Tail mirror
+     - the library mirror with W 6 um, L 5 um fingers, 1 to 8
+     - in iref, out tail
+   * - Tail slices
+     - mirror units of 4 fingers: 1, 1 and 2 units, each behind an nfet_01v8 switch of 2 fingers
+       (W 5 um, L 0.15 um) gated by bank[0], bank[1] and bank[2]
+     - gates on iref, switches into tail
+   * - Reference
+     - one res_xhigh_po_1p41 unit of L 2.5 um from vdd, then the library trim string
+       (units of L 2.5 um, switches of 8 fingers)
+     - a on that unit, b into iref
+   * - Coarse bank
+     - the library bank with 18 by 18 um units and switches of 24 fingers a unit
+     - top on tank
+   * - Varactor
+     - three sections, their ladder and decoupling (see Varactor)
+     - gates on vtune, channels behind MIM to tank, bodies on vbody
+
+The board holds C1 and C2 at 6.2 pF each, vref at 0.8 V and vbody at 0 V. The largest source
+resistance allowed on vtune (and on vbody) is 1 kOhm, and every core bench drives both through
+it. The tail is 8 mirror units at code 0 and 12 at code 7, so the current follows the bank's
+loss and the swing stays between 0.92 and 1.84 Vpp over the corners and inductors (osc bench).
+The cascode's gate sits at 5/8 of VDD. At 1/2 of VDD, a first osc run at ss_cold (at no
+commit) left the mirror's output near triode, with 0.18 to 0.20 mA of supply and 0.36 to
+0.38 Vpp of swing at code 7.
 
 Varactor bias
 -------------

@@ -236,3 +236,44 @@ the extracted varactor_medium.
        varactor takes 0.564 pF with 32 fingers, 38 MOS devices with the end dummies, 764 um2 of
        coupling and fixed MIM and 13.4 pF of decoupling on each of vtune and vbody (13215 um2
        for both). The area stretch row is pending with the core's layout.
+
+Cases held on the core's schematic
+----------------------------------
+
+The osc bench on vco_core's schematic (``signoff run signoff/vco.toml`` on a copy of commit
+4e0424b, nominal inductor) gave these figures for the cases of findings 10 to 12, 14 and 17.
+Each device figure is the largest over the four runs (codes 0 and 7 at 0.3 and 1.5 V of tune),
+read from the saved windows with fringetank.analysis.osc.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Finding
+     - ff_hot (1.95 V, 85 C)
+     - ss_cold (1.62 V, -20 C)
+   * - 10
+     - The taps hang from vref at 0.8 V. Section 1's largest gate to channel voltage is
+       1.698 V (code 7, 1.5 V of tune), under 1.95 V.
+     - 1.634 V (code 0, 1.5 V).
+   * - 11
+     - No device spans the rails. M1's largest pair is 0.934 V, the bank's off switches reach
+       1.818 V (|Vds|), and the greatest stress of all is 1.826 V over the three inductors.
+     - M1 0.840 V, bank switches 1.488 V.
+   * - 12
+     - vtune and vbody are driven through 1 kOhm behind their bond wires and decoupled by
+       about 14.7 pF of MIM each. The least swing is 1.798 Vpp.
+     - The least swing is 0.970 Vpp (code 7, 0.3 V), against the 0.4 Vpp of the swing row.
+   * - 14
+     - The cascode takes the source pin's excursion: its |Vds| reaches 1.427 V, while the
+       mirror's devices stay under 0.75 V on every pair.
+     - Cascode 1.119 V, mirror 0.744 V.
+   * - 17
+     - With slices of 1, 1 and 2 mirror units the code-0 swing is 1.80 Vpp. An off bank switch
+       reaches 1.818 V |Vds| at code 0 and 1.5 V, and its drain junction 0.005 V forward.
+     - 1.488 V |Vgd|, 0.003 V forward.
+
+A hand figure for the top varactor section (tap 0.8 V) at ff_hot, code 7 and 1.5 V of tune:
+the channel swings 0.363 V about its mean, so its gate to channel voltage peaks near
+1.5 - (0.8 - 0.363) = 1.063 V. The bench's terminal voltages give 1.014 V. The channel's mean
+sits 36 mV above the tap, and with that mean the hand figure is 1.027 V.
