@@ -95,6 +95,20 @@ The section study (fringetank/analysis/sections.py) and the prediction post scri
   harmonics differ from a Colpitts core's, so its transient carriers carry a common offset
   that the gains mostly cancel.
 
+The core's osc bench and its post script (benches/osc.sch, fringetank/analysis/osc.py) leave
+these out:
+
+- signoff simulates the schematic netlist of vco_core (build/spice, the LVS netlist), which
+  xschem writes without diffusion areas, so the drain and source junctions of every MOS are
+  missing from the osc runs until the layout is extracted; the carriers are higher for it;
+- stress and forward bias are judged on MOS devices only: the MIMs and res_xhigh_po units,
+  and the deep n-well junctions that only a layout has, are not;
+- the saved window is trusted to be the window: the script takes the whole raw file;
+- .include files outside the run folder are not read (the carrier parameter is one, and holds
+  no device);
+- the inductor's realised Q is held within 31 to 33 only at codes 0 and 7, the codes the
+  carrier table holds so far.
+
 The mirror and trim benches have these gaps:
 
 - mismatch is sampled at tt only (30 fixed-seed samples, the mirror_error_mc and trim_dnl_mc
