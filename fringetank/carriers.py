@@ -1,9 +1,9 @@
 """Carrier table of the core benches, from their own runs, and the deck parameter made from it."""
 import argparse
 import csv
-import math
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 from fringetank.analysis.steps import number
@@ -11,11 +11,19 @@ from fringetank.analysis.steps import number
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "benches" / "carriers.csv"
 DECK = ROOT / "benches" / "carriers.spice"
+LIMITS = ROOT / "signoff" / "vco.limits.toml"
 
-# corner: (vdd, temperature) as the locked limits give them
-CORNERS = {"tt": (1.8, 27), "tt_cold": (1.8, -20), "tt_hot": (1.8, 85), "ss_cold": (1.62, -20),
-           "ss_hot": (1.62, 85), "ff_cold": (1.95, -20), "ff_hot": (1.95, 85)}
-INDUCTORS = (-0.05, 0.0, 0.05)
+
+def bench_grid(path=LIMITS):
+    """Corners as (vdd, temperature) and inductor tolerances of the core's rows, from the locked limits."""
+    with open(path, "rb") as handle:
+        limits = tomllib.load(handle)
+    corners = {corner["name"]: (corner["vdd"], corner["temp"]) for corner in limits["corner"]}
+    inductors = sorted({value for row in limits["spec"] for value in row.get("at", {}).get("l_tol", [])})
+    return corners, tuple(float(value) for value in inductors)
+
+
+CORNERS, INDUCTORS = bench_grid()
 CODES = (0, 7)
 RUN = re.compile(r"^carrier_c(\d)_t(\d)p(\d)_mhz = (\S+)$", re.MULTILINE)
 QUALITY = re.compile(r"^(q_c\d_t\dp\d) = (\S+)$", re.MULTILINE)

@@ -1,4 +1,7 @@
 """The VCO core's schematic, built from the library's primitives with the core's own parameters."""
+import math
+
+from fringetank.analysis import sections as study
 from fringetank.cell import Cell, Device
 from fringetank.primitives.capbank import capbank
 from fringetank.primitives.mirror import mirror
@@ -24,12 +27,33 @@ PARAMETERS = {
     # coarse bank
     "bank_unit": 18.0, "bank_switch_fingers": 24,
 
-    # varactor sections, from doc/varactor_sections.rst: tap in ladder units, fingers, coupling
-    # and fixed MIM sides in um, bias resistor length in um
-    "sections": ((0, 12, 13.0, 14.0, 2.85), (7, 10, 12.0, 7.0, 4.95), (16, 10, 12.0, 7.0, 8.15)),
-    "ladder_units": 16, "ladder_unit_l": 0.7,  # res_xhigh_po_1p41, about 1 kOhm a unit
+    # res_xhigh_po_0p35 lengths in um of the bias resistors that doc/varactor_sections.rst gives
+    # (20.9, 36.3 and 60.0 kOhm); taps, fingers and MIMs come from the study's chosen design
+    "bias_lengths": (2.85, 4.95, 8.15),
+    "ladder_unit_l": 0.7,  # res_xhigh_po_1p41, about 1 kOhm a unit
     "decoupling_unit": 30.0, "decoupling_units": 8,  # MIM units on each of vtune and vbody
 }
+
+
+MIM_F_PER_UM2 = 2e-15  # cap_mim_m3_1's area capacitance in the kit's model
+MIM_GROWTH = 0.15  # um the model adds to each side
+
+
+def mim_side(capacitance):
+    """Side in um, on a 0.5 um grid, of a square cap_mim_m3_1 of about the given capacitance."""
+    return round(2 * (math.sqrt(capacitance / MIM_F_PER_UM2) - MIM_GROWTH)) / 2
+
+
+def study_sections(bias_lengths):
+    """Ladder tap, fingers, MIM sides and bias length of each section of the chosen design."""
+    design = study.CHOSEN
+    if len(bias_lengths) != len(design.taps):
+        raise ValueError(f"{len(bias_lengths)} bias lengths for {len(design.taps)} sections")
+    unit = study.VREF / study.LADDER_UNITS
+    return [(round(tap / unit), fingers, mim_side(coupling), mim_side(fixed), length)
+            for tap, fingers, coupling, fixed, length in zip(design.taps, design.each("fingers"),
+                                                             design.each("coupling"), design.each("fixed"),
+                                                             bias_lengths)]
 
 
 def nfet(name, drain, gate, source, body, w, l, fingers):
@@ -85,14 +109,14 @@ def vco_core(name="vco_core", **changes):
                                      **{f"bank[{bit}]": f"bank[{bit}]" for bit in range(3)}})
 
     # VARACTOR LADDER
-    units = p["ladder_units"]
+    units = study.LADDER_UNITS
     ladder = ["vss"] + [f"tap{k}" for k in range(1, units)] + ["vref"]
     for index, (bottom, top) in enumerate(zip(ladder, ladder[1:])):
         cell.devices.append(resistor(f"RLADDER{index}", "res_xhigh_po_1p41", top, bottom, "vss",
                                      p["ladder_unit_l"]))
 
     # VARACTOR SECTIONS
-    for index, (tap, fingers, coupling, fixed, bias) in enumerate(p["sections"], start=1):
+    for index, (tap, fingers, coupling, fixed, bias) in enumerate(study_sections(p["bias_lengths"]), start=1):
         channel = f"channel{index}"
         section = varactor(f"{name}_var{index}", nf=fingers)
         cell.place(section, f"xvar{index}", 0, 0, {"gate": "vtune", "channel": channel, "body": "vbody",

@@ -2,6 +2,7 @@ import subprocess
 
 import pytest
 
+from fringetank import carriers
 from fringetank.analysis.steps import read_columns
 from fringetank.carriers import (CODES, CORNERS, INDUCTORS, check, deck_parameter, measured, parse_run, read_table,
                                  write_table)
@@ -342,3 +343,15 @@ def test_underscore_q_fails(tmp_path):
 def test_no_folder_fails():
     with pytest.raises(ValueError):
         check([])
+
+
+# CORNERS FROM THE LOCKED LIMITS
+def test_grid_from_the_limits():
+    corners, inductors = carriers.bench_grid()
+    assert corners["ss_cold"] == (1.62, -20) and corners["ff_hot"] == (1.95, 85) and len(corners) == 7
+    assert inductors == (-0.05, 0.0, 0.05)
+
+
+def test_grid_of_a_missing_limits_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        carriers.bench_grid(tmp_path / "nokit.limits.toml")
