@@ -15,7 +15,7 @@ ifeq ($(PYTHON),$(VENV)/bin/python3)
 INSTALLED = $(VENV)/installed
 endif
 
-.PHONY: all views cells probes rings guard signoff study carriers test clean
+.PHONY: all views cells probes rings guard signoff study curves carriers test clean
 
 all: views signoff
 
@@ -56,19 +56,29 @@ study: views
 	done
 	$(PYTHON) -m fringetank.analysis.sections build/study/cvmap doc/varactor_sections
 
-# the carrier table from the osc bench's last signoff run, and the deck parameter made from it
+# the tuning curves against the section study, from the last sign-off's tuning runs and the study's tables
+curves: $(INSTALLED)
+	$(PYTHON) -m fringetank.analysis.curves build/signoff/vco/spec/tuning build/study/cvmap doc/varactor_sections
+
+# the carrier table from the tuning bench's last signoff run, and the deck parameter made from it
 carriers: $(INSTALLED)
-	$(PYTHON) -m fringetank.carriers build/signoff/vco/spec/osc
+	$(PYTHON) -m fringetank.carriers build/signoff/vco/spec/tuning
 
 signoff: views
 	$(SIGNOFF) run signoff/primitives.toml
 	$(SIGNOFF) run signoff/vco.toml
 
+# after the sign-off: realised Q of every run, the tuning bench against the osc bench where both
+# ran, and one of its carriers against a plain transient (the carrier bench, which no row runs)
+CORE_RUNS = build/signoff/vco/spec
 test: rings
 	$(PYTHON) -m pytest -q
 	$(SIGNOFF) run signoff/primitives.toml
 	$(SIGNOFF) run signoff/vco.toml
-	$(PYTHON) -m fringetank.carriers --check build/signoff/vco/spec/osc
+	$(PYTHON) -m fringetank.carriers --check $(CORE_RUNS)/osc $(CORE_RUNS)/tuning
+	$(SIGNOFF) sim signoff/vco.toml carrier --corner tt --at l_tol=0.0 --out build/signoff/carrier
+	$(PYTHON) -m fringetank.analysis.agree --osc $(CORE_RUNS)/osc $(CORE_RUNS)/tuning \
+		--plain build/signoff/carrier/spec/carrier/tt_l_tol_0.0/run.log $(CORE_RUNS)/tuning/tt_l_tol_0.0/post.log
 
 clean:
 	rm -rf build

@@ -87,6 +87,7 @@ class Cell:
     devices: list = field(default_factory=list)
     instances: list = field(default_factory=list)
     params: dict = field(default_factory=dict)
+    joined: list = field(default_factory=list)  # (model, nets whose unit stays apart) for join_series
 
     def add(self, layer, x0, y0, x1, y1):
         self.rects.append(Rect(layer, x0, y0, x1, y1))
@@ -116,6 +117,8 @@ class Cell:
         out = list(self.devices)
         for inst in self.instances:
             out.extend(device.renamed(inst.name, inst.nets) for device in inst.cell.flat_devices())
+        for model, apart in self.joined:
+            out = join_series(out, model, self.ports, apart)
         return out
 
     def bbox(self, layers=None):
@@ -130,3 +133,69 @@ class Cell:
         for device in self.flat_devices():
             names.update(device.terminals.values())
         return sorted(names)
+
+
+def join_series(devices, model, ports, apart=()):
+    """Devices with each series chain of model resistors joined into one of the summed length.
+
+    A chain runs through inner nets that touch exactly two devices, both of the model, with
+    the same body and parameters other than L, and no port on the net. A unit with a terminal on a net of apart stays a
+    device of its own, so that the net keeps the unit's own parasitic capacitance. netgen's
+    series rule (l added, w critical) matches the joined device to the layout's units.
+    """
+    touches = {}
+    for device in devices:
+        for net in device.terminals.values():
+            touches.setdefault(net, []).append(device)
+    apart = set(apart)
+
+    def joinable(device):
+        return (device.model == model and set(device.terminals) == {"P", "M", "B"}
+                and not apart & {device.terminals["P"], device.terminals["M"]})
+
+    def alike(first, second):
+        same = {key: value for key, value in first.params.items() if key != "L"}
+        return first.terminals["B"] == second.terminals["B"] and same == {
+            key: value for key, value in second.params.items() if key != "L"}
+
+    def inner(net):
+        pair = touches.get(net, [])
+        return (net not in ports and len(pair) == 2 and all(joinable(device) for device in pair)
+                and alike(*pair)
+                and all(list(device.terminals.values()).count(net) == 1 for device in pair))
+
+    out, done = [], set()
+    for device in devices:
+        if id(device) in done:
+            continue
+        if not joinable(device):
+            out.append(device)
+            continue
+        # walk to one end of the chain, then along it to the other
+        end, came = device, None
+        while True:
+            step = next((net for net in (end.terminals["P"], end.terminals["M"])
+                         if net != came and inner(net)), None)
+            if step is None:
+                break
+            following = next(other for other in touches[step] if other is not end)
+            if following is device:
+                raise ValueError(f"{model} units around {step} close a loop")
+            end, came = following, step
+        start = next(net for net in (end.terminals["P"], end.terminals["M"]) if net != came) \
+            if came is not None else end.terminals["P"]
+        units, net, current, length = [], start, end, 0.0
+        while True:
+            units.append(current)
+            done.add(id(current))
+            length += current.params["L"]
+            net = current.terminals["M"] if current.terminals["P"] == net else current.terminals["P"]
+            if not inner(net):
+                break
+            current = next(other for other in touches[net] if other is not current)
+        if len(units) == 1:
+            out.append(device)
+            continue
+        terminals = {"P": start, "M": net, "B": units[0].terminals["B"]}
+        out.append(Device(units[0].name, model, terminals, dict(units[0].params, L=round(length, 6))))
+    return out

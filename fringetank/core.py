@@ -25,12 +25,12 @@ PARAMETERS = {
     "top_resistor_l": 2.5,  # res_xhigh_po_1p41 between vdd and the trim string
 
     # coarse bank
-    "bank_unit": 18.0, "bank_switch_fingers": 24,
+    "bank_unit": 18.5, "bank_switch_fingers": 24,
 
     # res_xhigh_po_0p35 lengths in um of the bias resistors that doc/varactor_sections.rst gives
-    # (20.9, 36.3 and 60.0 kOhm); taps, fingers and MIMs come from the study's chosen design
-    "bias_lengths": (2.85, 4.95, 8.15),
-    "ladder_unit_l": 0.7,  # res_xhigh_po_1p41, about 1 kOhm a unit
+    # (10.4, 16.2 and 30.0 kOhm); taps, fingers and MIMs come from the study's chosen design
+    "bias_lengths": (1.44, 2.225, 4.09),
+    "ladder_unit_l": 0.7,  # um of res_xhigh_po_1p41 for each of the study's ladder units (about 1 kOhm)
     "decoupling_unit": 30.0, "decoupling_units": 8,  # MIM units on each of vtune and vbody
 }
 
@@ -108,15 +108,17 @@ def vco_core(name="vco_core", **changes):
     cell.place(bank, "xbank", 0, 0, {"top": "tank", "vdd": "vdd", "vss": "vss",
                                      **{f"bank[{bit}]": f"bank[{bit}]" for bit in range(3)}})
 
-    # VARACTOR LADDER
+    # VARACTOR LADDER: one resistor from each tap to the next, its length the units between them
     units = study.LADDER_UNITS
-    ladder = ["vss"] + [f"tap{k}" for k in range(1, units)] + ["vref"]
-    for index, (bottom, top) in enumerate(zip(ladder, ladder[1:])):
-        cell.devices.append(resistor(f"RLADDER{index}", "res_xhigh_po_1p41", top, bottom, "vss",
-                                     p["ladder_unit_l"]))
+    rows = study_sections(p["bias_lengths"])
+    stops = sorted({0, units, *(row[0] for row in rows)})
+    ladder = {index: "vss" if index == 0 else "vref" if index == units else f"tap{index}" for index in stops}
+    for number, (bottom, top) in enumerate(zip(stops, stops[1:])):
+        cell.devices.append(resistor(f"RLADDER{number}", "res_xhigh_po_1p41", ladder[top], ladder[bottom], "vss",
+                                     round((top - bottom) * p["ladder_unit_l"], 6)))
 
     # VARACTOR SECTIONS
-    for index, (tap, fingers, coupling, fixed, bias) in enumerate(study_sections(p["bias_lengths"]), start=1):
+    for index, (tap, fingers, coupling, fixed, bias) in enumerate(rows, start=1):
         channel = f"channel{index}"
         section = varactor(f"{name}_var{index}", nf=fingers)
         cell.place(section, f"xvar{index}", 0, 0, {"gate": "vtune", "channel": channel, "body": "vbody",
@@ -128,4 +130,10 @@ def vco_core(name="vco_core", **changes):
     # DECOUPLING
     for net in ("vtune", "vbody"):
         cell.devices.append(mim(f"CDEC_{net.upper()}", net, "vss", p["decoupling_unit"], p["decoupling_units"]))
+
+    # The schematic joins each chain of res_xhigh_po_0p35 units (the cascode divider, the bank's
+    # pull-ups and the lower legs of its gate dividers) into one device, and keeps apart the unit on
+    # each bank drain, whose own capacitance the off drain sees. Each unit costs ngspice a nonlinear
+    # resistor at every step; the joined chains read within 0.1 % of the units' resistance.
+    cell.joined.append(("res_xhigh_po_0p35", tuple(f"xbank_d{bit}" for bit in range(3))))
     return cell

@@ -23,6 +23,11 @@ PERIOD = 5e-9
 STEPS = 64  # samples a period
 
 
+def per_run(runs):
+    """Names of the swing and supply figures that the post prints for each run, in its order."""
+    return [name for run in runs for name in (f"swing_{run[4:]}_vpp", f"supply_{run[4:]}_ma")]
+
+
 # RAW FILE WRITER
 def kind(name):
     if name == "time":
@@ -230,7 +235,9 @@ def test_real_run_figures(real, monkeypatch, capsys):
     code, out, err = run(real, monkeypatch, capsys, "--runs", "osc_real")
     assert code == 0, err
     figures = printed(out)
-    assert list(figures) == ["swing_min_vpp", "supply_max_ma", "stress_max_v", "forward_max_v"]
+    assert list(figures) == ["swing_min_vpp", "supply_max_ma", "stress_max_v", "forward_max_v"] + per_run(["osc_real"])
+    assert figures["swing_real_vpp"] == figures["swing_min_vpp"]
+    assert figures["supply_real_ma"] == figures["supply_max_ma"]
 
     vectors = read_raw(real / "osc_real.raw")
     tank, mid = vectors["v(tank)"], vectors["v(xouter.xinner.mid)"]
@@ -669,7 +676,9 @@ def test_standard_bench_figures(tmp_path, monkeypatch, capsys):
     code, out, err = run(tmp_path, monkeypatch, capsys)
     assert code == 0
     figures = printed(out)
-    assert list(figures) == ["swing_min_vpp", "supply_max_ma", "stress_max_v", "forward_max_v"]
+    assert list(figures) == ["swing_min_vpp", "supply_max_ma", "stress_max_v", "forward_max_v"] + per_run(RUNS)
+    assert min(figures[f"swing_{run[4:]}_vpp"] for run in RUNS) == figures["swing_min_vpp"]
+    assert max(figures[f"supply_{run[4:]}_ma"] for run in RUNS) == figures["supply_max_ma"]
     # the tank swings 0.6 to 1.4 V, which puts 1.4 V across the nfet and 1.2 V across the pfet
     assert figures["swing_min_vpp"] == pytest.approx(0.8, abs=1e-15)
     assert figures["supply_max_ma"] == pytest.approx(0.6, rel=1e-14)
@@ -768,7 +777,8 @@ def test_carriers_and_q_printed(tmp_path, monkeypatch, capsys):
     assert code == 0, err
     figures = printed(out)
     assert list(figures)[:4] == ["swing_min_vpp", "supply_max_ma", "stress_max_v", "forward_max_v"]
-    assert list(figures)[4:] == [f"carrier_{run[4:]}_mhz" for run in RUNS] + [f"q_{run[4:]}" for run in RUNS]
+    assert list(figures)[4:] == per_run(RUNS) + [f"carrier_{run[4:]}_mhz" for run in RUNS] + \
+        [f"q_{run[4:]}" for run in RUNS]
 
     # carriers 1 / 5 ns, 1 / 4.4 ns, 1 / 6.25 ns and 1 / 6 ns against 210 MHz for code 0 and 160 MHz for code 7
     hand = {"c0_t0p3": (200.0, 32 * 200 / 210), "c0_t1p5": (1e3 / 4.4, 32 * (1e3 / 4.4) / 210),
@@ -800,7 +810,7 @@ def test_dead_core_prints_its_figures(tmp_path, monkeypatch, capsys, q_l):
     environment(monkeypatch, corner="tt" if q_l else None, l_tol="0" if q_l else None, q_l=q_l)
     code, out, err = run(tmp_path, monkeypatch, capsys)
     assert code == 0, err
-    assert list(printed(out)) == ["swing_min_vpp", "supply_max_ma", "stress_max_v", "forward_max_v"]
+    assert list(printed(out)) == ["swing_min_vpp", "supply_max_ma", "stress_max_v", "forward_max_v"] + per_run(RUNS)
     notes = [line for line in err.splitlines() if "no carrier, so no realised Q" in line]
     assert [note.split(":")[0] for note in notes] == list(RUNS)
     assert "FAIL" not in err

@@ -466,6 +466,7 @@ class Result:
     supply: Finding
     stress: Finding
     forward: Finding
+    runs: dict  # run: (swing in Vpp, supply in mA)
 
 
 def judge(folder, runs=RUNS, tank="tank", supplies=SUPPLIES):
@@ -478,10 +479,12 @@ def judge(folder, runs=RUNS, tank="tank", supplies=SUPPLIES):
     devices = read_netlist(folder)
 
     least = most = stressed = biased = None
+    each = {}
     for run in runs:
         path = folder / f"{run}.raw"
         vectors = read_raw(path)
         found = Finding(swing(vectors, tank.lower(), path), run)
+        each[run] = (found.value,)
         if least is None or found.value < least.value:
             least = found
         try:
@@ -490,6 +493,7 @@ def judge(folder, runs=RUNS, tank="tank", supplies=SUPPLIES):
         except ValueError:
             span = None  # no carrier, so no carrier in the supply current either
         found = Finding(supply_ma(vectors, [source.lower() for source in supplies], path, span), run)
+        each[run] += (found.value,)
         if most is None or found.value > most.value:
             most = found
         for device in devices:
@@ -499,7 +503,7 @@ def judge(folder, runs=RUNS, tank="tank", supplies=SUPPLIES):
             value, pair = forward(vectors, device, path)
             if biased is None or value > biased.value:
                 biased = Finding(value, run, device.name, pair)
-    return Result(swing=least, supply=most, stress=stressed, forward=biased)
+    return Result(swing=least, supply=most, stress=stressed, forward=biased, runs=each)
 
 
 def whole_cycles(vectors, tank, path="raw file"):
@@ -513,16 +517,21 @@ def carrier(path, tank):
     return whole_cycles(read_raw(path), tank, path).frequency_hz
 
 
-def realised_q(carriers):
-    """Q of the inductor at each run's own carrier, from the series resistor the table set."""
-    if not carriers:
-        return {}
+def bench_inductor():
+    """Corner, inductor tolerance and Q of the run, from signoff's environment."""
     corner, l_tol, q_l = (os.environ.get(name) for name in ("SIGNOFF_CORNER", "SIGNOFF_L_TOL", "SIGNOFF_Q_L"))
     if corner is None or q_l is None:
         raise ValueError("SIGNOFF_CORNER and SIGNOFF_Q_L are needed for the realised Q")
     if number(l_tol or "0") is None or number(q_l) is None:
         raise ValueError(f"SIGNOFF_L_TOL {l_tol!r} or SIGNOFF_Q_L {q_l!r} is not a number")
-    l_tol, q_l = number(l_tol or "0"), number(q_l)
+    return corner, number(l_tol or "0"), number(q_l)
+
+
+def realised_q(carriers):
+    """Q of the inductor at each run's own carrier, from the series resistor the table set."""
+    if not carriers:
+        return {}
+    corner, l_tol, q_l = bench_inductor()
     table = read_carriers()
     quality = {}
     for run, frequency in carriers.items():
@@ -605,6 +614,9 @@ def main(argv=None):
           f"greatest supply {result.supply.value:.6g} mA in {result.supply.run}", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value!r}")
+    for run, (swing_vpp, supply) in result.runs.items():
+        print(f"swing_{run[4:]}_vpp = {swing_vpp!r}")
+        print(f"supply_{run[4:]}_ma = {supply!r}")
     for run, value in carriers.items():
         print(f"carrier_{run[4:]}_mhz = {value / 1e6!r}")
     for run, value in quality.items():

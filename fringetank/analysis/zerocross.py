@@ -77,13 +77,47 @@ def real(name, value, least=-math.inf):
 
 
 def rising(time, value, level, start):
-    """Linearly interpolated times at which value rises through level, at or after start."""
+    """Times at which value rises through level, at or after start.
+
+    Each crossing is found on the cubic through the two samples on either side of it, or on the
+    straight line between its two samples at the ends of the trace. A straight line puts a
+    crossing of a distorted sine off by up to (h^2 / 8) v'' / v', which at 30 to 40 samples a
+    carrier cycle wanders by some tens of ppm from cycle to cycle as the samples slide along it.
+    """
     below = value[:-1] < level
     above = value[1:] >= level
     index = numpy.flatnonzero(below & above)
     fraction = (level - value[index]) / (value[index + 1] - value[index])
     crossings = time[index] + fraction * (time[index + 1] - time[index])
+    inner = (index >= 1) & (index + 2 < len(value))
+    if inner.any():
+        crossings[inner] = cubic_roots(time, value - level, index[inner])
     return crossings[crossings >= start]
+
+
+def cubic_roots(time, value, index, steps=60):
+    """Root between samples index and index + 1 of the cubic through samples index - 1 to index + 2."""
+    points = numpy.stack([time[index + k] for k in (-1, 0, 1, 2)])
+    values = numpy.stack([value[index + k] for k in (-1, 0, 1, 2)])
+
+    def cubic(at):
+        total = numpy.zeros_like(at)
+        for j in range(4):
+            term = values[j].copy()
+            for m in range(4):
+                if m != j:
+                    term *= (at - points[m]) / (points[j] - points[m])
+            total += term
+        return total
+
+    # the cubic passes through both samples, which lie on either side of the level
+    low, high = points[1].copy(), points[2].copy()
+    for _ in range(steps):
+        middle = (low + high) / 2
+        up = cubic(middle) >= 0
+        high = numpy.where(up, middle, high)
+        low = numpy.where(up, low, middle)
+    return (low + high) / 2
 
 
 def average(time, value, begin, end):
