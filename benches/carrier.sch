@@ -44,7 +44,7 @@ C {lab_pin.sym} 80 40 0 1 {name=l12 sig_type=std_logic lab=trim[1]}
 C {lab_pin.sym} 80 80 0 1 {name=l13 sig_type=std_logic lab=trim[2]}
 C {code_shown.sym} -420 200 0 0 {name=parameters only_toplevel=false
 value=".options trtol=30
-.param c_one=7.5p c_two=7.5p i_kick=1m v_ref=0.8 v_tune=0.9 v_body=0 r_source=300
+.param c_one=7.5p c_two=7.5p i_kick=1m v_ref=0.8 v_tune=0.9 v_body=0 r_source=200
 .param code=3 bank0=1 bank1=1 bank2=0 trim0=0 trim1=0 trim2=1
 .include $ROOT/benches/carriers.spice"}
 C {code_shown.sym} -420 320 0 0 {name=control only_toplevel=false

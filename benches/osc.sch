@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {Osc bench of vco_core: bank codes 0 and 7, each at 0.3 and 1.5 V of tune} -420 -320 0 0 0.4 0.4 {}
-T {Each run starts from the operating point with a 1 ns kick of i_kick into the tank and saves
-the last 50 ns of 0.6 us, so its figures need no carrier. signoff sets l_tol and q_l. The post script reads every MOS of
-the simulated netlist for stress and forward bias.} -420 -280 0 0 0.25 0.25 {}
+T {Each run starts from the operating point with a 1 ns kick into the tank, 1 mA at code 0 and 3 mA at code 7 as in
+the tuning bench, and saves the last 50 ns of 0.35 us, so its figures need no carrier. signoff sets l_tol and q_l.
+The post script reads every MOS of the simulated netlist for stress and forward bias.} -420 -280 0 0 0.25 0.25 {}
 C {vco_core.sym} 0 0 0 0 {name=x1}
 C {board.sym} 400 0 0 0 {name=x2}
 C {lab_pin.sym} 320 -140 0 0 {name=l101 sig_type=std_logic lab=tank}
@@ -44,7 +44,7 @@ C {lab_pin.sym} 80 40 0 1 {name=l12 sig_type=std_logic lab=trim[1]}
 C {lab_pin.sym} 80 80 0 1 {name=l13 sig_type=std_logic lab=trim[2]}
 C {code_shown.sym} -420 200 0 0 {name=parameters only_toplevel=false
 value=".options trtol=30
-.param c_one=7.5p c_two=7.5p i_kick=1m v_ref=0.8 v_tune=0.3 v_body=0 r_source=300
+.param c_one=7.5p c_two=7.5p i_kick=1m v_ref=0.8 v_tune=0.3 v_body=0 r_source=200
 .param code=0 bank0=0 bank1=0 bank2=0 trim0=0 trim1=0 trim2=1
 .include $ROOT/benches/carriers.spice"}
 C {code_shown.sym} -420 320 0 0 {name=control only_toplevel=false
@@ -57,9 +57,10 @@ alterparam code=0
 alterparam bank0=0
 alterparam bank1=0
 alterparam bank2=0
+alterparam i_kick=1.0m
 alterparam v_tune=0.3
 reset
-tran 100p 0.6u 0.55u 100p
+tran 100p 0.35u 0.3u 100p
 write osc_c0_t0p3.raw
 destroy
 
@@ -68,9 +69,10 @@ alterparam code=0
 alterparam bank0=0
 alterparam bank1=0
 alterparam bank2=0
+alterparam i_kick=1.0m
 alterparam v_tune=1.5
 reset
-tran 100p 0.6u 0.55u 100p
+tran 100p 0.35u 0.3u 100p
 write osc_c0_t1p5.raw
 destroy
 
@@ -79,9 +81,10 @@ alterparam code=7
 alterparam bank0=1
 alterparam bank1=1
 alterparam bank2=1
+alterparam i_kick=3.0m
 alterparam v_tune=0.3
 reset
-tran 100p 0.6u 0.55u 100p
+tran 100p 0.35u 0.3u 100p
 write osc_c7_t0p3.raw
 destroy
 
@@ -90,9 +93,10 @@ alterparam code=7
 alterparam bank0=1
 alterparam bank1=1
 alterparam bank2=1
+alterparam i_kick=3.0m
 alterparam v_tune=1.5
 reset
-tran 100p 0.6u 0.55u 100p
+tran 100p 0.35u 0.3u 100p
 write osc_c7_t1p5.raw
 destroy
 

@@ -7,7 +7,7 @@ E {}
 T {Tuning bench of vco_core: the eight bank codes, each stepped through nine tune voltages} -420 -320 0 0 0.4 0.4 {}
 T {Each code is one run from its own operating point with a 1 ns kick into the tank, of 1 mA at code 0 rising
 to 3 mA at code 7 so that the kick starts the tank near its final swing. The tune source steps from 0.3 to 1.5 V and
-holds each step for 120 ns (eight times the tune network's slowest time constant, 15 ns) and then 10 carrier cycles
+holds each step for 100 ns (ten times the tune network's slowest time constant, 10 ns) and then 10 carrier cycles
 at its code's lowest carrier; the first step holds 250 ns from the kick. The post script finds the steps in the
 source's trace and takes an 8-cycle window at each. The step limit gives 40 points a cycle at the code's highest
 carrier. signoff sets l_tol and q_l.} -420 -280 0 0 0.25 0.25 {}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 80 40 0 1 {name=l12 sig_type=std_logic lab=trim[1]}
 C {lab_pin.sym} 80 80 0 1 {name=l13 sig_type=std_logic lab=trim[2]}
 C {code_shown.sym} -420 200 0 0 {name=parameters only_toplevel=false
 value=".options trtol=30
-.param c_one=7.5p c_two=7.5p i_kick=1m v_ref=0.8 v_tune=0.3 v_body=0 r_source=300
+.param c_one=7.5p c_two=7.5p i_kick=1m v_ref=0.8 v_tune=0.3 v_body=0 r_source=200
 .param code=0 bank0=0 bank1=0 bank2=0 trim0=0 trim1=0 trim2=1
 .include $ROOT/benches/carriers.spice"}
 C {code_shown.sym} -420 320 0 0 {name=control only_toplevel=false
@@ -63,9 +63,9 @@ alterparam bank2=0
 alterparam v_tune=0.3
 alterparam i_kick=1.0m
 reset
-alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 300e-9 0.3 301e-9 0.5 471e-9 0.5 472e-9 0.7 642e-9 0.7 643e-9 0.8 813e-9 0.8 814e-9 0.9 984e-9 0.9 985e-9 1.0 1155e-9 1.0 1156e-9 1.1 1326e-9 1.1 1327e-9 1.3 1497e-9 1.3 1498e-9 1.5 ]
+alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 300e-9 0.3 301e-9 0.5 451e-9 0.5 452e-9 0.7 602e-9 0.7 603e-9 0.8 753e-9 0.8 754e-9 0.9 904e-9 0.9 905e-9 1.0 1055e-9 1.0 1056e-9 1.1 1206e-9 1.1 1207e-9 1.3 1357e-9 1.3 1358e-9 1.5 ]
 save v(tank) v(x2.vtune_s) i(v.x2.vvdd) i(v.x2.vvref)
-tran 100p 1668n 0 105p
+tran 100p 1508n 0 105p
 write tuning_c0.raw
 destroy
 
@@ -77,9 +77,9 @@ alterparam bank2=0
 alterparam v_tune=0.3
 alterparam i_kick=1.3m
 reset
-alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 305e-9 0.3 306e-9 0.5 481e-9 0.5 482e-9 0.7 657e-9 0.7 658e-9 0.8 833e-9 0.8 834e-9 0.9 1009e-9 0.9 1010e-9 1.0 1185e-9 1.0 1186e-9 1.1 1361e-9 1.1 1362e-9 1.3 1537e-9 1.3 1538e-9 1.5 ]
+alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 305e-9 0.3 306e-9 0.5 461e-9 0.5 462e-9 0.7 617e-9 0.7 618e-9 0.8 773e-9 0.8 774e-9 0.9 929e-9 0.9 930e-9 1.0 1085e-9 1.0 1086e-9 1.1 1241e-9 1.1 1242e-9 1.3 1397e-9 1.3 1398e-9 1.5 ]
 save v(tank) v(x2.vtune_s) i(v.x2.vvdd) i(v.x2.vvref)
-tran 100p 1713n 0 110p
+tran 100p 1553n 0 110p
 write tuning_c1.raw
 destroy
 
@@ -91,9 +91,9 @@ alterparam bank2=0
 alterparam v_tune=0.3
 alterparam i_kick=1.6m
 reset
-alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 305e-9 0.3 306e-9 0.5 481e-9 0.5 482e-9 0.7 657e-9 0.7 658e-9 0.8 833e-9 0.8 834e-9 0.9 1009e-9 0.9 1010e-9 1.0 1185e-9 1.0 1186e-9 1.1 1361e-9 1.1 1362e-9 1.3 1537e-9 1.3 1538e-9 1.5 ]
+alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 305e-9 0.3 306e-9 0.5 461e-9 0.5 462e-9 0.7 617e-9 0.7 618e-9 0.8 773e-9 0.8 774e-9 0.9 929e-9 0.9 930e-9 1.0 1085e-9 1.0 1086e-9 1.1 1241e-9 1.1 1242e-9 1.3 1397e-9 1.3 1398e-9 1.5 ]
 save v(tank) v(x2.vtune_s) i(v.x2.vvdd) i(v.x2.vvref)
-tran 100p 1713n 0 115p
+tran 100p 1553n 0 115p
 write tuning_c2.raw
 destroy
 
@@ -105,9 +105,9 @@ alterparam bank2=0
 alterparam v_tune=0.3
 alterparam i_kick=1.9m
 reset
-alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 310e-9 0.3 311e-9 0.5 491e-9 0.5 492e-9 0.7 672e-9 0.7 673e-9 0.8 853e-9 0.8 854e-9 0.9 1034e-9 0.9 1035e-9 1.0 1215e-9 1.0 1216e-9 1.1 1396e-9 1.1 1397e-9 1.3 1577e-9 1.3 1578e-9 1.5 ]
+alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 310e-9 0.3 311e-9 0.5 471e-9 0.5 472e-9 0.7 632e-9 0.7 633e-9 0.8 793e-9 0.8 794e-9 0.9 954e-9 0.9 955e-9 1.0 1115e-9 1.0 1116e-9 1.1 1276e-9 1.1 1277e-9 1.3 1437e-9 1.3 1438e-9 1.5 ]
 save v(tank) v(x2.vtune_s) i(v.x2.vvdd) i(v.x2.vvref)
-tran 100p 1758n 0 120p
+tran 100p 1598n 0 120p
 write tuning_c3.raw
 destroy
 
@@ -119,9 +119,9 @@ alterparam bank2=1
 alterparam v_tune=0.3
 alterparam i_kick=2.1m
 reset
-alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 310e-9 0.3 311e-9 0.5 491e-9 0.5 492e-9 0.7 672e-9 0.7 673e-9 0.8 853e-9 0.8 854e-9 0.9 1034e-9 0.9 1035e-9 1.0 1215e-9 1.0 1216e-9 1.1 1396e-9 1.1 1397e-9 1.3 1577e-9 1.3 1578e-9 1.5 ]
+alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 310e-9 0.3 311e-9 0.5 471e-9 0.5 472e-9 0.7 632e-9 0.7 633e-9 0.8 793e-9 0.8 794e-9 0.9 954e-9 0.9 955e-9 1.0 1115e-9 1.0 1116e-9 1.1 1276e-9 1.1 1277e-9 1.3 1437e-9 1.3 1438e-9 1.5 ]
 save v(tank) v(x2.vtune_s) i(v.x2.vvdd) i(v.x2.vvref)
-tran 100p 1758n 0 125p
+tran 100p 1598n 0 125p
 write tuning_c4.raw
 destroy
 
@@ -133,9 +133,9 @@ alterparam bank2=1
 alterparam v_tune=0.3
 alterparam i_kick=2.4m
 reset
-alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 315e-9 0.3 316e-9 0.5 501e-9 0.5 502e-9 0.7 687e-9 0.7 688e-9 0.8 873e-9 0.8 874e-9 0.9 1059e-9 0.9 1060e-9 1.0 1245e-9 1.0 1246e-9 1.1 1431e-9 1.1 1432e-9 1.3 1617e-9 1.3 1618e-9 1.5 ]
+alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 315e-9 0.3 316e-9 0.5 481e-9 0.5 482e-9 0.7 647e-9 0.7 648e-9 0.8 813e-9 0.8 814e-9 0.9 979e-9 0.9 980e-9 1.0 1145e-9 1.0 1146e-9 1.1 1311e-9 1.1 1312e-9 1.3 1477e-9 1.3 1478e-9 1.5 ]
 save v(tank) v(x2.vtune_s) i(v.x2.vvdd) i(v.x2.vvref)
-tran 100p 1803n 0 130p
+tran 100p 1643n 0 130p
 write tuning_c5.raw
 destroy
 
@@ -147,9 +147,9 @@ alterparam bank2=1
 alterparam v_tune=0.3
 alterparam i_kick=2.7m
 reset
-alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 315e-9 0.3 316e-9 0.5 501e-9 0.5 502e-9 0.7 687e-9 0.7 688e-9 0.8 873e-9 0.8 874e-9 0.9 1059e-9 0.9 1060e-9 1.0 1245e-9 1.0 1246e-9 1.1 1431e-9 1.1 1432e-9 1.3 1617e-9 1.3 1618e-9 1.5 ]
+alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 315e-9 0.3 316e-9 0.5 481e-9 0.5 482e-9 0.7 647e-9 0.7 648e-9 0.8 813e-9 0.8 814e-9 0.9 979e-9 0.9 980e-9 1.0 1145e-9 1.0 1146e-9 1.1 1311e-9 1.1 1312e-9 1.3 1477e-9 1.3 1478e-9 1.5 ]
 save v(tank) v(x2.vtune_s) i(v.x2.vvdd) i(v.x2.vvref)
-tran 100p 1803n 0 135p
+tran 100p 1643n 0 135p
 write tuning_c6.raw
 destroy
 
@@ -161,9 +161,9 @@ alterparam bank2=1
 alterparam v_tune=0.3
 alterparam i_kick=3.0m
 reset
-alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 320e-9 0.3 321e-9 0.5 511e-9 0.5 512e-9 0.7 702e-9 0.7 703e-9 0.8 893e-9 0.8 894e-9 0.9 1084e-9 0.9 1085e-9 1.0 1275e-9 1.0 1276e-9 1.1 1466e-9 1.1 1467e-9 1.3 1657e-9 1.3 1658e-9 1.5 ]
+alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 320e-9 0.3 321e-9 0.5 491e-9 0.5 492e-9 0.7 662e-9 0.7 663e-9 0.8 833e-9 0.8 834e-9 0.9 1004e-9 0.9 1005e-9 1.0 1175e-9 1.0 1176e-9 1.1 1346e-9 1.1 1347e-9 1.3 1517e-9 1.3 1518e-9 1.5 ]
 save v(tank) v(x2.vtune_s) i(v.x2.vvdd) i(v.x2.vvref)
-tran 100p 1848n 0 140p
+tran 100p 1688n 0 140p
 write tuning_c7.raw
 destroy
 .endc"}

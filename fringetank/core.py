@@ -28,8 +28,8 @@ PARAMETERS = {
     "bank_unit": 18.5, "bank_switch_fingers": 24,
 
     # res_xhigh_po_0p35 lengths in um of the bias resistors that doc/varactor_sections.rst gives
-    # (10.4, 16.2 and 30.0 kOhm); taps, fingers and MIMs come from the study's chosen design
-    "bias_lengths": (1.44, 2.225, 4.09),
+    # (7.0, 9.5 and 20.0 kOhm); taps, fingers and MIMs come from the study's chosen design
+    "bias_lengths": (0.97, 1.315, 2.74),
     "ladder_unit_l": 0.7,  # um of res_xhigh_po_1p41 for each of the study's ladder units (about 1 kOhm)
     "decoupling_unit": 30.0, "decoupling_units": 8,  # MIM units on each of vtune and vbody
 }

@@ -559,13 +559,18 @@ def test_ladder_tap_off_the_grid_refused(tap):
         ladder_resistance(tap)
 
 
-def test_bias_resistors_settle_in_15_ns(edge):
+def test_bias_resistors_settle_in_10_ns(edge):
     chosen = Design("vtune", (0.0, 0.25, 0.55, 0.8), (1.6 * PF, 0.9 * PF, 0.9 * PF, 0.9 * PF),
                     (4.0 * PF, 1.6 * PF, 1.6 * PF, 1.6 * PF), (24, 12, 12, 12))
     rows = bias_network(chosen, edge)
     for row in rows:
-        assert row["tau"] == pytest.approx(15e-9, rel=1e-9)
+        # a tap whose own source resistance is already slower than the target gets no resistor
+        if row["resistor"] > 0:
+            assert row["tau"] == pytest.approx(10e-9, rel=1e-9)
+        else:
+            assert row["tau"] > 10e-9
         assert row["loading"] == pytest.approx((row["resistor"] + row["source"]) / row["ratio"] ** 2, rel=1e-12)
+    assert [row["resistor"] > 0 for row in rows] == [True, False, False, True]
     assert [row["source"] for row in rows] == pytest.approx([0.0, 3437.5, 3437.5, 0.0], rel=1e-12)
 
 

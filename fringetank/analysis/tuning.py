@@ -29,11 +29,11 @@ LEVEL_TOLERANCE = 1e-6  # V between the source's trace and a tune step
 MIN_HOLD = 10e-9  # s a stretch must hold to count as a step, so that a ramp sample is never one
 
 # TIME CONSTANTS
-R_SOURCE = 300.0  # ohm, the largest source resistance on vtune (r_source in the decks)
+R_SOURCE = 200.0  # ohm, the largest source resistance on vtune (r_source in the decks)
 MIM_F_PER_UM2 = 2e-15
 C_VTUNE = PARAMETERS["decoupling_units"] * MIM_F_PER_UM2 * (PARAMETERS["decoupling_unit"] + 0.15) ** 2
-TAU = max(SETTLE_TARGET, R_SOURCE * C_VTUNE)  # the varactor's bias network (the study's 15 ns) or vtune
-SETTLE_TAUS = 8  # a step settles for this many TAU before its window
+TAU = max(SETTLE_TARGET, R_SOURCE * C_VTUNE)  # the varactor's bias network (the study's 10 ns) or vtune
+SETTLE_TAUS = 10  # a step settles for this many TAU before its window
 START = 250e-9  # s from the kick to the first window: the oscillation grows to its amplitude first
 WINDOW_CYCLES = 8
 RUN_NAME = "tuning_c{code}"
