@@ -9,8 +9,9 @@ T {Each code is one run from its own operating point with a 1 ns kick into the t
 to 3 mA at code 7 so that the kick starts the tank near its final swing. The tune source steps from 0.3 to 1.5 V and
 holds each step for 100 ns (ten times the tune network's slowest time constant, 10 ns) and then 10 carrier cycles
 at its code's lowest carrier; the first step holds 250 ns from the kick. The post script finds the steps in the
-source's trace and takes an 8-cycle window at each. The step limit gives 40 points a cycle at the code's highest
-carrier. signoff sets l_tol and q_l.} -420 -280 0 0 0.25 0.25 {}
+source's trace and takes an 8-cycle window at each. The step limit is 100 ps, 40 or more points a cycle: at 110 and
+120 ps the carrier wobbled by some 20 ppm from cycle to cycle at ff_cold, codes 1 and 3, where a harmonic of the
+carrier meets the bond wires' 7.5 GHz mode as the trapezoidal rule shifts it. signoff sets l_tol and q_l.} -420 -280 0 0 0.25 0.25 {}
 C {vco_core.sym} 0 0 0 0 {name=x1}
 C {board.sym} 400 0 0 0 {name=x2}
 C {lab_pin.sym} 320 -140 0 0 {name=l101 sig_type=std_logic lab=tank}
@@ -65,7 +66,7 @@ alterparam i_kick=1.0m
 reset
 alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 300e-9 0.3 301e-9 0.5 451e-9 0.5 452e-9 0.7 602e-9 0.7 603e-9 0.8 753e-9 0.8 754e-9 0.9 904e-9 0.9 905e-9 1.0 1055e-9 1.0 1056e-9 1.1 1206e-9 1.1 1207e-9 1.3 1357e-9 1.3 1358e-9 1.5 ]
 save v(tank) v(x2.vtune_s) i(v.x2.vvdd) i(v.x2.vvref)
-tran 100p 1508n 0 105p
+tran 100p 1508n 0 100p
 write tuning_c0.raw
 destroy
 
@@ -79,7 +80,7 @@ alterparam i_kick=1.3m
 reset
 alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 305e-9 0.3 306e-9 0.5 461e-9 0.5 462e-9 0.7 617e-9 0.7 618e-9 0.8 773e-9 0.8 774e-9 0.9 929e-9 0.9 930e-9 1.0 1085e-9 1.0 1086e-9 1.1 1241e-9 1.1 1242e-9 1.3 1397e-9 1.3 1398e-9 1.5 ]
 save v(tank) v(x2.vtune_s) i(v.x2.vvdd) i(v.x2.vvref)
-tran 100p 1553n 0 110p
+tran 100p 1553n 0 100p
 write tuning_c1.raw
 destroy
 
@@ -93,7 +94,7 @@ alterparam i_kick=1.6m
 reset
 alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 305e-9 0.3 306e-9 0.5 461e-9 0.5 462e-9 0.7 617e-9 0.7 618e-9 0.8 773e-9 0.8 774e-9 0.9 929e-9 0.9 930e-9 1.0 1085e-9 1.0 1086e-9 1.1 1241e-9 1.1 1242e-9 1.3 1397e-9 1.3 1398e-9 1.5 ]
 save v(tank) v(x2.vtune_s) i(v.x2.vvdd) i(v.x2.vvref)
-tran 100p 1553n 0 115p
+tran 100p 1553n 0 100p
 write tuning_c2.raw
 destroy
 
@@ -107,7 +108,7 @@ alterparam i_kick=1.9m
 reset
 alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 310e-9 0.3 311e-9 0.5 471e-9 0.5 472e-9 0.7 632e-9 0.7 633e-9 0.8 793e-9 0.8 794e-9 0.9 954e-9 0.9 955e-9 1.0 1115e-9 1.0 1116e-9 1.1 1276e-9 1.1 1277e-9 1.3 1437e-9 1.3 1438e-9 1.5 ]
 save v(tank) v(x2.vtune_s) i(v.x2.vvdd) i(v.x2.vvref)
-tran 100p 1598n 0 120p
+tran 100p 1598n 0 100p
 write tuning_c3.raw
 destroy
 
@@ -121,7 +122,7 @@ alterparam i_kick=2.1m
 reset
 alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 310e-9 0.3 311e-9 0.5 471e-9 0.5 472e-9 0.7 632e-9 0.7 633e-9 0.8 793e-9 0.8 794e-9 0.9 954e-9 0.9 955e-9 1.0 1115e-9 1.0 1116e-9 1.1 1276e-9 1.1 1277e-9 1.3 1437e-9 1.3 1438e-9 1.5 ]
 save v(tank) v(x2.vtune_s) i(v.x2.vvdd) i(v.x2.vvref)
-tran 100p 1598n 0 125p
+tran 100p 1598n 0 100p
 write tuning_c4.raw
 destroy
 
@@ -135,7 +136,7 @@ alterparam i_kick=2.4m
 reset
 alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 315e-9 0.3 316e-9 0.5 481e-9 0.5 482e-9 0.7 647e-9 0.7 648e-9 0.8 813e-9 0.8 814e-9 0.9 979e-9 0.9 980e-9 1.0 1145e-9 1.0 1146e-9 1.1 1311e-9 1.1 1312e-9 1.3 1477e-9 1.3 1478e-9 1.5 ]
 save v(tank) v(x2.vtune_s) i(v.x2.vvdd) i(v.x2.vvref)
-tran 100p 1643n 0 130p
+tran 100p 1643n 0 100p
 write tuning_c5.raw
 destroy
 
@@ -149,7 +150,7 @@ alterparam i_kick=2.7m
 reset
 alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 315e-9 0.3 316e-9 0.5 481e-9 0.5 482e-9 0.7 647e-9 0.7 648e-9 0.8 813e-9 0.8 814e-9 0.9 979e-9 0.9 980e-9 1.0 1145e-9 1.0 1146e-9 1.1 1311e-9 1.1 1312e-9 1.3 1477e-9 1.3 1478e-9 1.5 ]
 save v(tank) v(x2.vtune_s) i(v.x2.vvdd) i(v.x2.vvref)
-tran 100p 1643n 0 135p
+tran 100p 1643n 0 100p
 write tuning_c6.raw
 destroy
 
@@ -163,7 +164,7 @@ alterparam i_kick=3.0m
 reset
 alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 320e-9 0.3 321e-9 0.5 491e-9 0.5 492e-9 0.7 662e-9 0.7 663e-9 0.8 833e-9 0.8 834e-9 0.9 1004e-9 0.9 1005e-9 1.0 1175e-9 1.0 1176e-9 1.1 1346e-9 1.1 1347e-9 1.3 1517e-9 1.3 1518e-9 1.5 ]
 save v(tank) v(x2.vtune_s) i(v.x2.vvdd) i(v.x2.vvref)
-tran 100p 1688n 0 140p
+tran 100p 1688n 0 100p
 write tuning_c7.raw
 destroy
 .endc"}

@@ -9,6 +9,7 @@ from fringetank.carriers import read_table
 ROOT = Path(__file__).resolve().parent.parent
 SPREAD = 0.02  # a code's carriers lie within 2 % of its table entries over the tune range
 POINTS_PER_CYCLE = 40
+STEP_LIMIT = 100e-12  # s, which keeps the carrier clear of the bond wires' shifted mode
 SPARE_CYCLES = 1  # the window starts at the first rising crossing after the settling time
 
 
@@ -81,6 +82,7 @@ def test_step_limit_gives_40_points_a_cycle(deck, code):
     _, _, step = schedule(deck[code])
     table = [value for (corner, l_tol, entry), value in read_table().items() if entry == code]
     assert step * max(table) * (1 + SPREAD) * POINTS_PER_CYCLE <= 1 + 1e-9
+    assert step <= STEP_LIMIT
 
 
 def test_holds_of_a_hand_schedule():
