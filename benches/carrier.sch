@@ -52,7 +52,7 @@ value=".control
 set num_threads=1
 set numdgt=17
 save v(tank)
-tran 100p 800n 0 120p
+tran 100p 800n 0 100p
 meas tran level avg v(tank) from=400n to=800n
 meas tran first when v(tank)=level fall=1 from=400n
 meas tran last when v(tank)=level fall=41 from=400n
