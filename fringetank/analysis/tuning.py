@@ -15,8 +15,8 @@ import numpy
 
 from fringetank.analysis import osc, zerocross
 from fringetank.analysis.sections import SETTLE_TARGET
-from fringetank.analysis.steps import TableError, number
-from fringetank.core import PARAMETERS, mim_side
+from fringetank.analysis.steps import TableError
+from fringetank.core import MIM_F_PER_UM2, MIM_GROWTH, PARAMETERS
 
 TUNES = (0.3, 0.5, 0.7, 0.8, 0.9, 1.0, 1.1, 1.3, 1.5)
 CODES = tuple(range(8))
@@ -30,8 +30,7 @@ MIN_HOLD = 10e-9  # s a stretch must hold to count as a step, so that a ramp sam
 
 # TIME CONSTANTS
 R_SOURCE = 200.0  # ohm, the largest source resistance on vtune (r_source in the decks)
-MIM_F_PER_UM2 = 2e-15
-C_VTUNE = PARAMETERS["decoupling_units"] * MIM_F_PER_UM2 * (PARAMETERS["decoupling_unit"] + 0.15) ** 2
+C_VTUNE = PARAMETERS["decoupling_units"] * MIM_F_PER_UM2 * (PARAMETERS["decoupling_unit"] + MIM_GROWTH) ** 2
 TAU = max(SETTLE_TARGET, R_SOURCE * C_VTUNE)  # the varactor's bias network (the study's 10 ns) or vtune
 SETTLE_TAUS = 10  # a step settles for this many TAU before its window
 START = 250e-9  # s from the kick to the first window: the oscillation grows to its amplitude first
