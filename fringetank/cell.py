@@ -139,9 +139,10 @@ def join_series(devices, model, ports, apart=()):
     """Devices with each series chain of model resistors joined into one of the summed length.
 
     A chain runs through inner nets that touch exactly two devices, both of the model, with
-    the same body and parameters other than L, and no port on the net. A unit with a terminal on a net of apart stays a
-    device of its own, so that the net keeps the unit's own parasitic capacitance. netgen's
-    series rule (l added, w critical) matches the joined device to the layout's units.
+    the same body and parameters other than L, and no port on the net. A unit with a terminal
+    on a net of apart stays a device of its own, so that the net keeps the unit's own parasitic
+    capacitance. netgen's series rule (l added, w critical) matches the joined device to the
+    layout's units.
     """
     touches = {}
     for device in devices:
