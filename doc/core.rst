@@ -23,7 +23,8 @@ Schematic
      - nfet_01v8, 4 fingers of W 5 um, L 0.15 um, in its own deep n-well
      - drain source, gate vcasc, source and body on tail
    * - Cascode gate
-     - 3 and 5 res_xhigh_po_0p35 units of L 35 um from vdd to vss, 10 by 10 um MIM to vss
+     - res_xhigh_po_0p35 of L 105 um and 175 um (3 and 5 units of 35 um) from vdd to vss,
+       10 by 10 um MIM to vss
      - vcasc, 5/8 of VDD
    * - Tail mirror
      - the library mirror with W 6 um, L 5 um fingers, 1 to 8
@@ -37,16 +38,26 @@ Schematic
        (units of L 2.5 um, switches of 8 fingers)
      - a on that unit, b into iref
    * - Coarse bank
-     - the library bank with 18 by 18 um units and switches of 24 fingers a unit
+     - the library bank with 18.5 by 18.5 um units and switches of 24 fingers a unit
      - top on tank
    * - Varactor
      - three sections, their ladder and decoupling (see Varactor)
      - gates on vtune, channels behind MIM to tank, bodies on vbody
 
-The board holds C1 and C2 at 6.2 pF each, vref at 0.8 V and vbody at 0 V. The largest source
-resistance allowed on vtune (and on vbody) is 1 kOhm, and every core bench drives both through
-it. The tail is 8 mirror units at code 0 and 12 at code 7, so the current follows the bank's
-loss and the swing stays between 0.92 and 1.84 Vpp over the corners and inductors (osc bench).
+The board holds C1 and C2 at 7.5 pF each, vref at 0.8 V and vbody at 0 V. The largest source
+resistance allowed on vtune (and on vbody) is 200 Ohm, and every core bench drives both through
+it. Into vtune's 14.5 pF of decoupling that is a time constant of 2.9 ns, under the varactor's
+bias network (10 ns), so the tuning bench's settling is set by the bias network.
+
+The schematic joins each chain of res_xhigh_po_0p35 units of L 35 um into one device of the
+summed length: the cascode divider (above), the bank's pull-ups and the lower legs of its gate
+dividers. The unit on each bank drain stays a device of its own, so that an off drain sees one
+unit's substrate capacitance and not half the chain's. The layout may draw the units, because
+signoff's LVS merges series resistors, or one bent resistor of the same length.
+
+The tail is 8 mirror units at code 0 and 12 at code 7, so the current follows the bank's loss.
+Over every corner, inductor, code and tune step the tuning bench's swing runs from 0.74 Vpp
+(ss_hot, 95 nH, code 6 at 0.3 V) to 1.83 Vpp (ff_cold, 105 nH, code 7 at 1.5 V).
 The cascode's gate sits at 5/8 of VDD. At 1/2 of VDD, a first osc run at ss_cold (at no
 commit) left the mirror's output near triode, with 0.18 to 0.20 mA of supply and 0.36 to
 0.38 Vpp of swing at code 7.
@@ -81,32 +92,37 @@ L 1 um fingers.
      - 12
      - 0.35
      - 0.40
-     - 20.9
+     - 7.0
    * - 2
      - 0.35
      - 10
      - 0.30
      - 0.10
-     - 36.3
+     - 9.5
    * - 3
      - 0.80 (vref)
      - 10
      - 0.30
      - 0.10
-     - 60.0
+     - 20.0
 
-- The taps come from a ladder of 16 res_xhigh_po units of about 1 kOhm from vss to vref, with
-  vref held by the board at 0.8 V, so the ladder draws about 50 uA from vref. Each tap is a
-  whole number of units, and the top tap is vref itself.
+- The taps sit on a ladder of 16 units of about 1 kOhm from vss to vref, with vref held by the
+  board at 0.8 V. The core draws it as one res_xhigh_po_1p41 between each pair of taps, 4.9 um
+  (7 units) from vss to the 0.35 V tap and 6.3 um (9 units) from there to vref, about 16.6 kOhm
+  in all and 48 uA from vref. Two resistors carry two pairs of heads where 16 units carry 16,
+  which puts the tap at 0.3503 V. The top tap is vref itself.
 - vbody is held at 0 V by the board.
-- The sections present about 0.56 pF to the tank at tt. The tank's budget at code 0 takes C1
-  and C2 of 6.2 pF each, so that the band still reaches its top.
+- The sections present about 0.56 pF to the tank at tt. The study's tank budget took C1 and C2
+  of 6.2 pF each. The tuning bench then showed the band's bottom missed at ff and 95 nH and the
+  mid gain of code 0 over its limit at ss_cold, so C1 and C2 grew to 7.5 pF and the bank unit
+  to 18.5 um (see Tuning).
 - The study holds the tank's swing between 0.66 and 1.5 Vpp at every code and corner, which a
   tail slice switched with each bank bit must give. Section 1's channel dips 0.257 V below
   vbody at 1.5 Vpp, so the forward bound is reached near 1.75 Vpp.
 - Each bias resistor, with its tap's source resistance, gives the channel node a time constant
-  of 30 ns at tt. Together the three bias paths load the tank with about 78 kOhm, which the
-  start-up margin must carry.
+  of 10 ns at tt. Together the three bias paths load the tank with about 26 kOhm, which the
+  start-up margin must carry. The study first took 30 ns (78 kOhm); the tuning bench's cost
+  took it to 10 ns (see Tuning).
 - vtune and vbody each have at least 13.4 pF of MIM to vss, ten times the gate capacitance of
   the 32 fingers.
 
@@ -148,7 +164,8 @@ tank and its vss on the core's vss. The points below come from the bank's parame
 bank bench; the figures are in the README with the run that made them.
 
 - Each bit is 1, 2 or 4 unit MIM capacitors from top to the drain of an nfet_01v8 switch
-  (24 fingers of W 5 um, L 0.15 um for each unit in the medium set). The MIM's top plate is on
+  (24 fingers of W 5 um, L 0.15 um for each unit in the medium set). The bank bench runs the
+  medium set's 18 um units; the core's bank has 18.5 um units. The MIM's top plate is on
   top, on metal4, and its metal3 bottom plate on the drain, so that the bottom plate's
   capacitance to the substrate is switched with the bit and does not add to the tank at code 0.
 - The pull-ups are 20, 10 and 6 res_xhigh_po_0p35 units of L 35 um (258 kOhm a unit at tt in
@@ -180,3 +197,58 @@ bank bench; the figures are in the README with the run that made them.
   1 - C(0)/C(7) of the swing. The bench reads the largest |Vgd| and |Vbd| of the off switches
   and the largest forward drain bias. The core's code-0 swing stays under about 1.8 Vpp at ff
   (finding 17), and the osc bench judges the stress and forward rows on the whole core.
+
+Tuning
+------
+
+The tuning bench (benches/tuning.sch) runs each bank code from its own operating point and
+steps vtune through 0.3, 0.5, 0.7, 0.8, 0.9, 1.0, 1.1, 1.3 and 1.5 V. The README gives its
+figures at every corner and inductor; at commit f1eb005 every row holds on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst on the schematic
+     - Where
+   * - band_low
+     - at most 174 MHz
+     - 171.64 MHz
+     - ff_cold, 95 nH, code 7 at 1.5 V
+   * - band_high
+     - at least 216 MHz
+     - 219.55 MHz
+     - ss_hot, 105 nH, code 0 at 0.3 V
+   * - gain_mid_low
+     - at least 1.0 MHz/V
+     - 1.37 MHz/V
+     - ff_hot, 105 nH, code 7
+   * - gain_mid_high
+     - at most 5.0 MHz/V
+     - 4.53 MHz/V
+     - ss_cold, 95 nH, code 0
+   * - gain_ratio
+     - at most 3
+     - 1.53
+     - ff_hot, 105 nH, code 1
+   * - band_overlap (stretch)
+     - at least 0 MHz
+     - -10.94 MHz
+     - ss_hot, 95 nH
+
+- The first tuning run, with C1 and C2 of 6.2 pF and 18 um bank units, put the band's bottom
+  at 180.55 MHz (ff_cold, 95 nH) and the mid gain of code 0 at 5.42 MHz/V (ss_cold, 95 nH), so
+  band_low and gain_mid_high missed. The gain grows as the cube of the carrier, and code 0 sat
+  near 252 MHz. C1 and C2 of 7.5 pF add about 0.65 pF to every code, and the 18.5 um unit
+  about 5 percent to the bank, which lowers the top codes most.
+- The widest gap between neighbouring codes is 8.4 to 10.9 MHz over the corners and
+  inductors: a code tunes over about 1.5 to 5 MHz and the bank steps by about 6 to 14 MHz. The band still lies inside the bank's reach, which is how the plan reads
+  the coverage.
+- The varactor's bias network was first set to 30 ns and vtune's largest source resistance to
+  1 kOhm. Each tune step must settle to within the 10 ppm test of its window, and in scratch runs
+  (at no commit) a step took about 100 ns to do so, against about 50 ns with 10 ns and 200 Ohm.
+  The bench now settles 100 ns a step, ten of the bias network's time constants, which covers
+  the slower ss corners. The three bias paths then load the tank with about 26 kOhm in place of
+  78 kOhm; the osc bench's least swing, 0.78 Vpp, stays well over the row's 0.4 Vpp.
+

@@ -37,17 +37,19 @@ step that adds it, and the matching row stays on signoff/pending until then.
      - Three or more sections on staggered ladder taps, with the body level chosen by a study.
      - Partly built. The section study (doc/varactor_sections.rst, step 5) chose three
        sections with their gates on vtune, which predict a worst ratio of 1.512 at ss_cold,
-       code 7 and 0.66 Vpp, from the cvmap bench's extracted tables at commit 520bb64. Not built yet: the
-       gain_ratio row of the tuning bench on the core (vco:spec:gain_ratio).
+       code 7 and 0.66 Vpp, from the cvmap bench's extracted tables at commit 520bb64. On the
+       core's schematic the tuning bench's worst ratio is 1.53 (ff_hot, 105 nH, code 1) at
+       commit f1eb005 (README). The main row waits for the layout.
    * - 3
      - At ff with the inductor 5 percent low, the lowest carrier sat at 174.8 to 175.5 MHz,
        over the 174 MHz limit, because the MIM's low corner shrinks the bank.
      - Medium
      - The bank grows to about 4.5 pF and the band plan to about 162 to 228 MHz.
-     - Partly built. capbank_medium (18 by 18 um units) gives C(7) - C(0) = 7 lsb_ff of
-       4.25 pF at tt, 4.79 pF at ss_cold and 3.73 pF at ff_hot, from the bank bench's lsb_ff
-       in the run of commit d08dfb9 recorded in the README. Not built yet: band_low and
-       band_high at ff and ss with three inductors, on the core's benches (step 6).
+     - Met on the schematic. The case recurred on the core: with C1 and C2 of 6.2 pF and
+       18 um bank units the tuning bench read 180.55 MHz at ff_cold and 95 nH. C1 and C2 of
+       7.5 pF and 18.5 um units give 171.64 MHz there and 219.55 MHz at the top (ss_hot,
+       105 nH), in the run of commit f1eb005 recorded in the README. The main rows wait for
+       the layout.
    * - 4
      - A quarter-width M1 still starts at ss with a margin near 1.4, so the quarter-width
        faults would not fail.
@@ -63,8 +65,9 @@ step that adds it, and the matching row stays on signoff/pending until then.
        A core that never starts prints t90 as the run length.
      - Partly built. The zero-crossing code (fringetank/analysis/zerocross.py, step 5) refuses
        too few crossings, a flat trace and a missing or garbled table, and never prints a
-       missing frequency (tests/test_zerocross.py). Not built yet: the fixed-window swing,
-       supply and stress code of the osc bench and the startup bench (step 6).
+       missing frequency (tests/test_zerocross.py). The osc bench's swing, supply and stress
+       use a fixed window of 50 ns (fringetank/analysis/osc.py), and the tuning bench fails a
+       run whose window is unsettled or short of crossings. Not built yet: the startup bench.
    * - 6
      - The CI budget counted 21 tuning runs where the plan needs 168, about 143 minutes on two
        cores against 60.
@@ -72,9 +75,13 @@ step that adds it, and the matching row stays on signoff/pending until then.
      - Runs times length recounted at 3.7 s per simulated microsecond, models loaded once per
        corner and inductor, and cheaper benches before the core joins CI. No corner, sample or
        row is dropped.
-     - Step 6 times one run of each bench and records it in the README. The primitives'
-       sign-off, the only one in CI so far, took 5.3 s on two cores at commit 93160ee
-       (README, Sign-off status).
+     - The README's budget table. The plan's rate of 3.7 s per simulated microsecond did not
+       hold: the core's 117 res_xhigh_po units cost ngspice a nonlinear expression each at
+       every step, and one 0.6 us osc run took 28 s. The core's schematic now joins the
+       resistor chains (37 devices), the tuning bench runs one deck a corner and inductor with
+       one model load, settles 100 ns a step on a 10 ns bias network, and takes 8-cycle
+       windows; one tuning deck took 187 s on two cores at commit f1eb005. No corner,
+       inductor, code or row is dropped.
    * - 7
      - After a bank code change the 4-unit bit's drain recharges with a time constant near
        0.5 us, so packed windows fail as unsettled.
@@ -83,8 +90,9 @@ step that adds it, and the matching row stays on signoff/pending until then.
        inside a run.
      - Partly built. The bank bench (benches/bank.sch) runs each code from its own
        operating point and AC run, and changes no code inside a transient. The zero-crossing
-       code (step 5) holds every window to the 10 ppm settle test between its halves. Not
-       built yet: the core's benches (step 6).
+       code (step 5) holds every window to the 10 ppm settle test between its halves. The
+       osc and tuning benches run each code as its own transient from its own operating
+       point (benches/osc.sch, benches/tuning.sch).
    * - 8
      - nfet bypass switches in the trim string see a source at 0.8 V or more and reach
        15 to 35 kOhm, so the trim did nothing at ss_cold.
@@ -201,10 +209,12 @@ the extracted varactor_medium.
      - Medium
      - The bias network near 30 ns, the settling set from the slowest time constant, and the
        bias resistors' tank loading charged to the start-up margin.
-     - Partly built. Each section's bias resistor with its tap's source resistance gives 30 ns
-       at tt, and the three load the tank with 77.7 kOhm (the study). The zero-crossing code
-       holds every window to 10 ppm, and every lc_varactor window passed it at tt, ss_cold and
-       ff_hot. Not built yet: the tuning bench's settling (step 6).
+     - Each section's bias resistor with its tap's source resistance now gives 10 ns at tt,
+       and the three load the tank with 25.9 kOhm (the study). vtune's largest source
+       resistance is 200 Ohm (2.9 ns into its decoupling). The tuning bench settles each step
+       for 100 ns, ten of those time constants, and every window of the run at commit f1eb005
+       passed the 10 ppm test, the worst at 8.84 ppm (ff_cold, 105 nH, code 1 at 0.8 V). The
+       least swing of the osc bench is 0.78 Vpp at ss_hot; the startup row is not built yet.
    * - 17
      - With one tail current for every code, the swing at code 0 reached 2.25 Vpp at ff, which
        put an off bank switch over the stress and forward limits.
@@ -242,6 +252,9 @@ Cases held on the core's schematic
 
 The osc bench on vco_core's schematic (``signoff run signoff/vco.toml`` on a copy of commit
 4e0424b, nominal inductor) gave these figures for the cases of findings 10 to 12, 14 and 17.
+The core has changed since (C1 and C2, the bank unit, the bias network and vtune's source
+resistance), and these cases were not read again; the osc bench's rows at commit f1eb005 are
+in the README.
 Each device figure is the largest over the four runs (codes 0 and 7 at 0.3 and 1.5 V of tune),
 read from the saved windows with fringetank.analysis.osc.
 
@@ -261,8 +274,8 @@ read from the saved windows with fringetank.analysis.osc.
        1.818 V (|Vds|), and the greatest stress of all is 1.826 V over the three inductors.
      - M1 0.840 V, bank switches 1.488 V.
    * - 12
-     - vtune and vbody are driven through 1 kOhm behind their bond wires and decoupled by
-       about 14.7 pF of MIM each. The least swing is 1.798 Vpp.
+     - vtune and vbody were driven through 1 kOhm (200 Ohm since commit 0c0c208) behind their
+       bond wires and decoupled by about 14.5 pF of MIM each. The least swing is 1.798 Vpp.
      - The least swing is 0.970 Vpp (code 7, 0.3 V), against the 0.4 Vpp of the swing row.
    * - 14
      - The cascode takes the source pin's excursion: its |Vds| reaches 1.427 V, while the

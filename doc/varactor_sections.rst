@@ -23,19 +23,19 @@ line. The carrier therefore falls as vtune rises.
      - 12 fingers (as varactor_medium)
      - 0.35
      - 0.40
-     - 20.9
+     - 7.0
    * - 2
      - 0.35
      - 10 fingers
      - 0.30
      - 0.10
-     - 36.3
+     - 9.5
    * - 3
      - 0.80 (vref)
      - 10 fingers
      - 0.30
      - 0.10
-     - 60.0
+     - 20.0
 
 vref is 0.8 V, held by the board, and the ladder is 16 res_xhigh_po units of about 1 kOhm, so
 each tap is a whole number of 50 mV units and the top tap is vref itself. Section 1's channel
@@ -119,10 +119,15 @@ Bias network and loading
 ------------------------
 
 Each bias resistor is set so that the resistor and its tap's Thevenin resistance, with the
-channel node's capacitance, settle with 30 ns at tt. The tank then sees each bias path as
+channel node's capacitance, settle with 10 ns at tt. The tank then sees each bias path as
 about its resistance over the square of its coupling ratio, and the three together load the
-tank with about 78 kOhm. The tank's own Rp is 2.5 to 3.9 kOhm, so the bias paths lower it by 3
-to 5 percent, which the core's start-up margin at ss_cold and code 7 must carry.
+tank with about 26 kOhm. The tank's own Rp is 2.5 to 3.9 kOhm, so the bias paths lower it by 9
+to 13 percent, which the core's start-up margin at ss_cold and code 7 must carry. The study
+first set 30 ns (78 kOhm), and the core's tuning bench, whose settling is eight of these time
+constants a tune step, took it to 10 ns. In scratch runs of the core
+at tt and code 0 (at no commit), the carrier came within 10 ppm of its final value about
+100 ns after a 0.2 V tune step with 30 ns and 1 kOhm on vtune, about 55 ns after it with 15 ns
+and 200 Ohm, and about 50 ns with 10 ns and 200 Ohm.
 
 Cost
 ----
@@ -238,6 +243,32 @@ destination-SNR overestimate that a small-signal design would make with this sec
 transient carrier lies within 0.09 percent of the tank's small-signal resonance, and every
 window passed the 10 ppm settle test.
 
+Tuning curves on the core
+-------------------------
+
+The core's tuning bench runs the chosen sections in vco_core with its own bank, tail and board,
+and the table below sets its curves at tt and ss_cold (100 nH) against the study's prediction
+for its two tanks. The study's code 0 and code 7 stand for a tank of 4.9 and 9.7 pF at the swing
+it assumed (1.5 and 0.66 Vpp), while the bench's swing is the core's own. The bench figures come
+from ``signoff run signoff/vco.toml`` at commit f1eb005 and the study's from the cvmap tables of
+commit 520bb64, through ``make curves`` (python3 -m fringetank.analysis.curves, which also writes
+tuning_points.csv and the plot).
+
+.. include:: varactor_sections/tuning_curves.rst
+
+.. image:: varactor_sections/tuning_curves.png
+
+- At tt the bench's mid-tune gain lies 5 percent over the study's at code 0 and 9 percent over
+  it at code 7, and its gain ratios (1.32 and 1.34) lie under the study's (1.36 and 1.38).
+- At ss_cold the core swings 0.89 Vpp at code 0, not the 1.5 Vpp that the study took, and a
+  smaller swing averages the C-V curve over less of its step, so the bench's mid gain at code 0
+  is 21 percent over the study's (4.39 against 3.62 MHz/V). At code 7, where the two swings are
+  closer (0.87 against 0.66 Vpp), the gains are 1.56 and 1.49 MHz/V.
+- The bench's worst ratio over every corner and inductor is 1.53 (ff_hot, 105 nH, code 1),
+  close to the study's worst prediction of 1.512 (ss_cold) and well under the row's 3.
+- At every corner, inductor and code the carrier falls at each of the nine tune steps, so the
+  gain keeps its sense over the band.
+
 Limits of the study
 -------------------
 
@@ -251,4 +282,5 @@ Limits of the study
   so its gain at 1.3 V, past the step, is small and the error there is relative to a small
   figure.
 - The tank budget rests on C1 and C2 of 6.2 pF and on the first-cut figures of the pad and M1.
-  The core's small-signal AC run of the tank will replace them.
+  The core's small-signal AC run of the tank will replace them. The core now runs with C1 and
+  C2 of 7.5 pF and a larger bank, which lowers every carrier (see Tuning curves on the core).

@@ -80,8 +80,9 @@ def plot(runs, tables, output):
         axis.set_title(f"{corner}, 100 nH")
         axis.set_xlabel("vtune (V)")
     axes[0].set_ylabel("carrier (MHz)")
-    axes[-1].legend(fontsize=6, ncol=2)
-    figure.tight_layout()
+    handles, names = axes[0].get_legend_handles_labels()
+    figure.legend(handles, names, loc="lower center", ncol=5, fontsize=7)
+    figure.tight_layout(rect=(0, 0.1, 1, 1))
     figure.savefig(output / "tuning_curves.png", dpi=110)
     pyplot.close(figure)
 

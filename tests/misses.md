@@ -106,8 +106,40 @@ these out:
 - the saved window is trusted to be the window: the script takes the whole raw file;
 - .include files outside the run folder are not read (the carrier parameter is one, and holds
   no device);
-- the inductor's realised Q is held within 31 to 33 only at codes 0 and 7, the codes the
-  carrier table holds so far.
+- the stress and forward rows read codes 0 and 7 only; the tuning bench runs codes 1 to 6 but
+  saves only the tank, the tune source and the supplies, so no stress is read there.
+
+The tuning bench and its post script (benches/tuning.sch, fringetank/analysis/tuning.py) and the
+agreement checks (fringetank/analysis/agree.py) have these gaps:
+
+- the tune steps, hold times and step limits are written into the deck from the carrier table
+  of the time (tests/test_tuning_deck.py holds them to the table with a 2 percent spread); a
+  carrier that moves further than that needs the deck's schedule written again;
+- the step limit of 100 ps gives 42 to 68 points a carrier cycle, and the trapezoidal rule then
+  reads a carrier low by (2 pi f h)^2 / 12, 0.19 percent at 240 MHz and 0.08 percent at
+  160 MHz. The band rows take it as it is: band_low reads that much optimistic and band_high
+  that much pessimistic;
+- the settle test is the only guard on each window. The worst window in the run of f1eb005
+  recorded in the README held its halves 8.84 ppm apart (ff_cold, 105 nH, code 1 at 0.8 V),
+  where the carrier wobbles by about 10 ppm from cycle to cycle: at ff the swing's harmonics
+  meet the bond wires' 7.5 GHz mode, which the trapezoidal rule shifts near 3.7 GHz at 100 ps.
+  At 60 ps the wobble was gone (scratch run, at no commit). A noisier corner fails as
+  unsettled, never passes;
+- the second simulation (the carrier bench) runs one point, code 3 at 0.9 V at tt and 100 nH,
+  and the osc agreement compares codes 0 and 7 at the tune ends; the other points rest on the
+  same code and deck;
+- a figure that is zero in both benches agrees with itself, so a core that is dead in both
+  passes the agreement check (the rows fail it instead);
+- realised Q is read at every point of every code, against one table entry a code, the mean
+  of its two tune ends.
+
+The core's schematic (fringetank/core.py, fringetank/cell.py) joins each chain of
+res_xhigh_po_0p35 units of L 35 um (the bank's pull-ups and the lower legs of its gate
+dividers, and the cascode divider) into one device of the summed length, and keeps apart the
+unit on each bank drain. The joined device has one pair of heads where the chain has one a
+unit (0.09 percent of the chain's resistance) and half the chain's substrate capacitance at
+each end. No LVS has judged it yet, because the core has no layout; signoff's LVS merges
+series resistors before it compares them.
 
 The mirror and trim benches have these gaps:
 
