@@ -252,3 +252,83 @@ figures at every corner and inductor; at commit f1eb005 every row holds on the s
   the slower ss corners. The three bias paths then load the tank with about 26 kOhm in place of
   78 kOhm; the osc bench's least swing, 0.78 Vpp, stays well over the row's 0.4 Vpp.
 
+
+Start-up
+--------
+
+The startup bench (benches/startup.sch) finds the operating point, then ramps vdd, the tank's
+supply, vref and the bank and trim inputs from 0 V to their levels over 1 us, at code 7 and
+1.5 V of tune, with vtune and vbody behind 200 Ohm (the datasheet's largest source resistance)
+and no kick. It runs 14 us. The post script (fringetank/analysis/startup.py) takes the tank's
+envelope as the peak to peak of each 10 ns window, the final amplitude as the mean envelope of
+the last 2 us, and t90 as the end of the first window whose envelope reaches 90 percent of it.
+A final amplitude under 0.2 Vpp, or halves of the last 2 us more than 2 percent apart, prints
+the run length instead.
+
+- At commit bdc0d31 the worst t90 is 1.43 us, at ss_hot and 95 nH; ss_cold gives 1.32 us at
+  every inductor (the README gives the table). The row allows 10 us.
+- The supply ramp sets most of it: the envelope reads about 16 mV during the ramp, which is
+  the ramp's own slope over a window, and the oscillation grows from about 1.1 us, so t90 falls
+  0.32 to 0.43 us after the ramp ends.
+- Step limit: one run at ss_cold and 100 nH read t90 1.32 us at 200 and 300 ps and 1.33 us at
+  400 ps, and a final swing of 0.9013, 0.9005 and 0.8985 Vpp (signoff sim at 4e57d3d, and
+  ngspice on its deck with the step changed). The bench runs at 300 ps.
+- Second readings: a scratch script (not committed) read each cycle's amplitude from crests
+  and troughs placed on a parabola through three samples, on the six runs of bdc0d31. Its t90
+  came 1 to 10 ns before the post script's, which reports the end of a 10 ns window, and its
+  final amplitude 0.2 to 0.4 percent higher, from the crests that the samples miss. The final swing at
+  ss_cold and 100 nH, 0.9005 Vpp, is within 0.2 percent of the osc bench's swing at the same
+  point (code 7, 1.5 V: 0.9024 Vpp).
+
+Mismatch spread
+---------------
+
+The spread bench (benches/spread.sch) runs code 7 at 1.5 V, code 0 at 0.3 V and code 3 at 0.8
+and 1.0 V for each of 30 fixed-seed mismatch samples at tt, with the nominal inductor, and
+measures them with the tuning bench's code (fringetank/analysis/spread.py). At commit bdc0d31
+every sample meets every mismatch row; the README gives the least and greatest of each figure
+with its sample. The carriers spread by 0.03 to 0.06 MHz, the mid-tune gain by 2.3 percent,
+the swing by 6 percent and the supply by 2.8 percent.
+
+Quarter-width case
+------------------
+
+tests/faults/quarter_width.patch cuts M1 from 20 fingers of W 5 um to 5. On a copy of the
+project at bdc0d31 with the patch applied and `make cells` run (the netlist is written from
+the committed schematic), `signoff sim signoff/vco.toml osc --corner ss_cold` and `startup
+--corner ss_cold` gave, against the same runs of the full-width core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ss_cold, code 7
+     - 95 nH
+     - 100 nH
+     - 105 nH
+   * - least swing, quarter width (Vpp)
+     - 0.737
+     - 0.761
+     - 0.784
+   * - least swing, full width (Vpp)
+     - 0.801
+     - 0.825
+     - 0.848
+   * - t90, quarter width (us)
+     - 1.45
+     - 1.44
+     - 1.43
+   * - t90, full width (us)
+     - 1.32
+     - 1.32
+     - 1.32
+   * - final swing of the startup run, quarter width (Vpp)
+     - 0.809
+     - 0.838
+     - 0.864
+
+The least swing of both widths is at code 7 and 0.3 V, and the supply moves by 0.1 percent
+(0.2759 against 0.2762 mA), because the tail current sets it. The quarter-width core loses
+8 percent of its swing and starts 0.11 to 0.13 us later, and both rows still pass (swing at least
+0.4 Vpp, t90 at most 10 us). So the faults quarter_width_swing and quarter_width_startup
+would not fail, and both stay listed misses (tests/misses.md), as the plan and the review's
+finding 4 foresaw. M1 is not made weaker to catch them.

@@ -8,7 +8,7 @@ from fringetank.analysis import spread
 from fringetank.analysis.tuning import Point
 
 DT = 20e-12
-HOLD = 400e-9  # past the tuning bench's 250 ns start and 120 ns settling, with a window to spare
+HOLD = 400e-9  # past the tuning bench's 250 ns start and 100 ns settling, with a window to spare
 
 
 # SYNTHETIC RUNS

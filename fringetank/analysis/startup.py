@@ -11,7 +11,7 @@ from fringetank.analysis import osc
 
 RUN = "startup.raw"
 TANK = "tank"
-ENVELOPE_WINDOW = 10e-9  # s, over one and a half carrier cycles at the lowest carrier
+ENVELOPE_WINDOW = 10e-9  # s, about one and a half cycles of the lowest code 7 carrier (153 MHz)
 FINAL = 2e-6  # s at the end of the run whose mean envelope is the final amplitude
 LEAST_SWING = 0.2  # Vpp; under it the core has not started
 STEADY = 0.02  # largest relative difference of the last two microseconds' halves

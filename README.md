@@ -172,6 +172,8 @@ deck on Magic's extracted netlist at the seven corners of signoff/primitives.lim
 | osc | vco_core on the board | bank codes 0 and 7, each at 0.3 and 1.5 V of tune: a transient of 0.35 us from the operating point with a 1 ns kick into the tank (1 mA at code 0, 3 mA at code 7), saving the last 50 ns | from the post script: swing_min_vpp, supply_max_ma, stress_max_v, forward_max_v, and each run's carrier and realised Q | osc_c*_t*.raw |
 | tuning | vco_core on the board | one transient a bank code, from the operating point with a 1 ns kick of 1 mA at code 0 to 3 mA at code 7, the tune source stepped through 0.3, 0.5, 0.7, 0.8, 0.9, 1.0, 1.1, 1.3 and 1.5 V | from the post script: f_low_mhz, f_high_mhz, gain_mid_min_mhz_v, gain_mid_max_mhz_v, gain_ratio, overlap_min_mhz, and at every point the carrier, swing, supply and realised Q | tuning_c*.raw |
 | carrier | vco_core on the board | a plain transient of 0.8 us at code 3 and 0.9 V of tune | carrier_mhz, from ngspice's measure over 40 falling crossings | none |
+| startup | vco_core on the board | an operating point, then a transient of 14 us from 0 V in which every board supply and bank input ramps to its level over 1 us, code 7 at 1.5 V of tune, no kick | from the post script: t90_us and final_vpp | startup.raw |
+| spread | vco_core on the board, nominal inductor | three transients a mismatch sample from the operating point with the tuning bench's kicks: code 7 at 1.5 V, code 0 at 0.3 V, code 3 at 0.8 V stepped to 1.0 V | from the post script: f_low_mhz, f_high_mhz, gain_mid_mhz_v, f_mid_mhz, swing_vpp, supply_ma | spread_c*.raw |
 
 cv.ratio is the largest over the smallest capacitance seen from the gate, with channel and body
 at AC ground. The table holds that curve (cgate, in F) and the capacitance seen from the
@@ -408,11 +410,51 @@ tuning run (scratch, before commit c355057) read 180.55 MHz at the band's bottom
 18.5 um bank unit lower every carrier and the top codes most, which meets both rows with
 band_high still 3.5 MHz clear.
 
-The rows of the benches not built yet (startup, prediction and the five mismatch rows) stay on
-signoff/pending and fail with 'there is no [[bench]] named ...'. Their /schematic rows are off
-the list, because signoff makes no item for a bench that does not exist and asked for them to
-be removed ('nothing fails under the pending row'), and so are the rows of the faults not built
-yet.
+The startup bench ramps vdd, the tank's supply, vref and the bank and trim inputs from 0 V
+over 1 us at code 7 and 1.5 V of tune, with vtune and vbody behind the largest source
+resistance (200 Ohm) and no kick, and runs 14 us. At commit bdc0d31 (`taskset -c 0,1 signoff
+sim signoff/vco.toml startup`) it gave:
+
+| corner | 95 nH | 100 nH | 105 nH |
+|---|---|---|---|
+| ss_cold, t90 (us) | 1.32 | 1.32 | 1.32 |
+| ss_cold, final swing (Vpp) | 0.872 | 0.900 | 0.926 |
+| ss_hot, t90 (us) | 1.43 | 1.43 | 1.42 |
+| ss_hot, final swing (Vpp) | 0.851 | 0.883 | 0.911 |
+
+The worst t90 is 1.43 us at ss_hot and 95 nH, against at most 10 us. The core does not
+oscillate while its supply ramps; the swing grows from about 1.1 us and reaches 90 percent some
+0.32 to 0.43 us after the ramp ends. doc/core.rst gives the checks of the step limit and of the
+envelope.
+
+The spread bench runs 30 fixed-seed mismatch samples at tt with the nominal inductor, three
+runs a sample. At commit bdc0d31 (`taskset -c 0,1 signoff sim signoff/vco.toml spread --samples
+30`), every sample met every mismatch row:
+
+| figure | least (sample) | greatest (sample) | mean | sigma | limit |
+|---|---|---|---|---|---|
+| spread.f_low_mhz | 161.174 (7) | 161.203 (10) | 161.191 | 0.0064 | at most 174 |
+| spread.f_high_mhz | 226.629 (30) | 226.686 (20) | 226.649 | 0.0111 | at least 216 |
+| spread.gain_mid_mhz_v | 2.3725 (30) | 2.4277 (20) | 2.3919 | 0.0115 | 1.0 to 5.0 |
+| spread.f_mid_mhz | 190.121 (7) | 190.169 (20) | 190.135 | 0.0105 | none |
+| spread.swing_vpp | 1.1764 (7) | 1.2480 (23) | 1.2120 | 0.0188 | at least 0.4 |
+| spread.supply_ma | 0.37926 (6) | 0.38995 (1) | 0.38330 | 0.00251 | at most 1.0 |
+
+The carriers hardly move with mismatch (sigma 6 to 11 kHz), because the inductor, C1 and C2
+are board parts without mismatch and the MIMs are large; the swing and supply follow the
+mirror's and the string's mismatch. The worst window halves sat 1.93 ppm apart. The same deck
+without mismatch (`signoff sim signoff/vco.toml spread --corner tt --samples 0`, at bdc0d31) is a
+second simulation of the tuning bench's points at tt and 100 nH (at 4e57d3d): f_low 161.18999
+against 161.18986 MHz, f_high 226.65050 against 226.65050 MHz, f_mid 190.13495 against
+190.13480 MHz, gain_mid 2.3934 against 2.3951 MHz/V (the tuning bench reaches 1.0 V from 0.9 V),
+swing 1.20988 against 1.20988 Vpp and supply 0.382673 against 0.382675 mA.
+
+The startup and mismatch rows hold on the schematic, so their /schematic items pass and have no
+pending row; the main rows wait for the layout. The prediction row's bench is not built yet,
+and it stays on signoff/pending failing with 'there is no [[bench]] named ...'. Its /schematic
+row is off the list, because signoff makes no item for a bench that does not exist and asked for
+it to be removed ('nothing fails under the pending row'), and so are the rows of the faults not
+built yet.
 
 | work | runs | simulated us | time |
 |---|---|---|---|
@@ -420,12 +462,19 @@ yet.
 | tuning, one deck (8 runs) at tt, `taskset -c 0,1` | 8 | 12.8 | 187 s |
 | tuning, whole (7 corners, 3 inductors), `taskset -c 2,3` | 168 | 268 | 2012 s |
 | carrier, one run | 1 | 0.8 | 12 s |
+| startup, whole (ss_cold and ss_hot, 3 inductors), `taskset -c 0,1` | 6 | 84 | 176 s |
+| spread, whole (30 samples at tt), `taskset -c 0,1` | 90 | 33.5 | 220 s |
 
 The deck times were taken at f1eb005 (`signoff sim signoff/vco.toml osc` and `tuning`, `--corner
 tt --at l_tol=0.0`) while signoff's whole run of the core used cores 2 to 7, and the whole
 tuning bench at ab766c1 while lighter work used cores 4 to 7. A tuning deck runs 8 codes
 of 1.51 to 1.69 us at a 100 ps step limit. The core's netlist holds 89 instances (MOS with m=
-count once), 37 of them res_xhigh_po, and the board 38.
+count once), 37 of them res_xhigh_po, and the board 38. The startup and spread times were taken
+at bdc0d31 while the quarter-width runs used cores 2 to 7. One startup run (ss_cold, 100 nH,
+`taskset -c N`) took 87 s at a 200 ps step limit, 58 s at 300 ps and 42 s at 400 ps; the bench
+runs at 300 ps (doc/core.rst). In a 2 us run of the startup deck (scratch, at no commit), the
+kit's res_xhigh_po units took about 80 percent of ngspice's time: 7 s against 1.5 s with each
+unit replaced by an ideal resistor of about its value.
 
 At commit 916576b (`signoff run signoff/primitives.toml` on a fresh clone), the benches gave
 on the extracted cells:

@@ -20,6 +20,17 @@ Test cases that fail and are kept, and known gaps that have no case yet. None of
   large-signal gain lands about 2e-13 above the small-signal one and fm.snr_overestimate_db
   refuses the pair as exchanged. The post script then fails instead of printing 0 dB. The real
   bench's middle pair has a small-signal gain about 20 percent above the large-signal one.
+- tests/test_startup.py::test_step_before_sine (strict xfail). The start-up envelope is the
+  raw peak to peak of each 10 ns window, so a DC step on the tank within one window reads as
+  swing: a 1.8 V step at 0.5 us before a 0.8 Vpp sine sets t90 at 0.51 us. The bench's supplies
+  ramp over 1 us, which gives about 16 mV a window on the tank, far under 90 percent of any
+  final swing, so the real runs are not touched; a faster edge would be.
+- The faults quarter_width_swing and quarter_width_startup (tests/faults/quarter_width.patch,
+  not yet [[fault]] entries, which wait for the core's layout): run on the schematic at ss_cold
+  and code 7 at commit bdc0d31, the quarter-width M1 still swings 0.737, 0.761 and 0.784 Vpp
+  (95, 100 and 105 nH; the swing row asks at least 0.4) and starts in 1.45, 1.44 and 1.43 us
+  (the startup row allows 10). Neither row would fail, so neither fault would be caught.
+  doc/core.rst gives the full-width figures beside them.
 - tests/cases/nwell_ring_side.patch, run once and not in the suite. It removes the right-hand
   side of the n-well ring over the deep n-well's edge in varactor_medium, which joins the
   isolated p-well to the substrate. On a clone of 916576b with the patch applied,
@@ -140,6 +151,22 @@ unit on each bank drain. The joined device has one pair of heads where the chain
 unit (0.09 percent of the chain's resistance) and half the chain's substrate capacitance at
 each end. No LVS has judged it yet, because the core has no layout; signoff's LVS merges
 series resistors before it compares them.
+
+The startup and spread benches (benches/startup.sch, benches/spread.sch) and their post
+scripts have these gaps:
+
+- t90 is the end of a 10 ns envelope window, so it reads up to 10 ns late, and the envelope's
+  sampled crests read the final swing 0.2 to 0.4 percent low at the 300 ps step limit
+  (doc/core.rst);
+- the startup run ramps every supply and bank input together from 0 V; a supply that comes up
+  before or after the others, or a ramp other than 1 us, is not run;
+- the spread bench runs only the nominal inductor, because the mismatch rows name no inductor
+  tolerance, and the board parts (inductor, C1, C2, bond wires) carry no mismatch;
+- swing_mc reads the least swing of the spread's four points; the osc bench's least swing, at
+  code 7 and 0.3 V, is not one of them, so the mismatch row does not see the lowest swing of the
+  band;
+- the spread deck's hold times are written from the carrier table of the time, like the
+  tuning deck's (tests/test_core_decks.py holds them to it with a 2 percent spread).
 
 The mirror and trim benches have these gaps:
 
