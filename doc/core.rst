@@ -271,8 +271,10 @@ the run length instead.
   the ramp's own slope over a window, and the oscillation grows from about 1.1 us, so t90 falls
   0.32 to 0.43 us after the ramp ends.
 - Step limit: one run at ss_cold and 100 nH read t90 1.32 us at 200 and 300 ps and 1.33 us at
-  400 ps, and a final swing of 0.9013, 0.9005 and 0.8985 Vpp (signoff sim at 4e57d3d, and
-  ngspice on its deck with the step changed). The bench runs at 300 ps.
+  400 ps, and a final swing of 0.9013, 0.9005 and 0.8985 Vpp (scratch runs on the core of
+  4e57d3d before the bench was committed: signoff sim of the bench with its step set to 200 and
+  300 ps, and ngspice on the 300 ps run's deck with the step set to 400 ps). The bench runs at
+  300 ps.
 - Second readings: a scratch script (not committed) read each cycle's amplitude from crests
   and troughs placed on a parabola through three samples, on the six runs of bdc0d31. Its t90
   came 1 to 10 ns before the post script's, which reports the end of a 10 ns window, and its

@@ -3,6 +3,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy
 import pytest
 
 from fringetank.tech import sky130
@@ -46,3 +47,21 @@ def printed(out):
     figures = dict(re.fullmatch(r"(\w+) = ([-+0-9.eE]+)", line).groups() for line in lines)
     assert len(figures) == len(lines)
     return {name: float(value) for name, value in figures.items()}
+
+
+def vector_kind(name):
+    """The type ngspice gives a vector of a raw file."""
+    if name == "time":
+        return "time"
+    return "current" if name.startswith("i(") or name.endswith("#branch") else "voltage"
+
+
+def raw_bytes(vectors, flags="real", title="bench"):
+    """A binary ngspice raw file of a transient holding vectors, time first."""
+    names = list(vectors)
+    table = numpy.column_stack([numpy.asarray(vectors[name], dtype=float) for name in names])
+    lines = [f"Title: * {title}", "Date: Thu Jan  1 00:00:00  1970", "Command: ngspice-45",
+             "Plotname: Transient Analysis", f"Flags: {flags}", f"No. Variables: {len(names)}",
+             f"No. Points: {len(table)}", "Variables:",
+             *(f"\t{index}\t{name}\t{vector_kind(name)}" for index, name in enumerate(names)), "Binary:"]
+    return ("\n".join(lines) + "\n").encode() + table.astype("<f8").tobytes()

@@ -8,7 +8,7 @@ import numpy
 import pytest
 from scipy.integrate import trapezoid
 
-from conftest import printed
+from conftest import printed, raw_bytes
 from fringetank.analysis.osc import (Device, TableError, carrier, forward, judge, main, read_netlist, read_raw,
                                      realised_q, stress, supply_ma, swing)
 from fringetank.analysis.steps import read_columns
@@ -26,23 +26,6 @@ STEPS = 64  # samples a period
 def per_run(runs):
     """Names of the swing and supply figures that the post prints for each run, in its order."""
     return [name for run in runs for name in (f"swing_{run[4:]}_vpp", f"supply_{run[4:]}_ma")]
-
-
-# RAW FILE WRITER
-def kind(name):
-    if name == "time":
-        return "time"
-    return "current" if name.startswith("i(") or name.endswith("#branch") else "voltage"
-
-
-def raw_bytes(vectors, flags="real"):
-    names = list(vectors)
-    table = numpy.column_stack([numpy.asarray(vectors[name], dtype=float) for name in names])
-    lines = ["Title: * osc bench", "Date: Thu Jan  1 00:00:00  1970", "Command: ngspice-45",
-             "Plotname: Transient Analysis", f"Flags: {flags}", f"No. Variables: {len(names)}",
-             f"No. Points: {len(table)}", "Variables:",
-             *(f"\t{index}\t{name}\t{kind(name)}" for index, name in enumerate(names)), "Binary:"]
-    return ("\n".join(lines) + "\n").encode() + table.astype("<f8").tobytes()
 
 
 def grid(periods=5):

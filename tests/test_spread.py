@@ -3,7 +3,7 @@ import math
 import numpy
 import pytest
 
-from conftest import printed
+from conftest import printed, raw_bytes
 from fringetank.analysis import spread
 from fringetank.analysis.tuning import Point
 
@@ -12,14 +12,6 @@ HOLD = 400e-9  # past the tuning bench's 250 ns start and 100 ns settling, with 
 
 
 # SYNTHETIC RUNS
-def raw_bytes(vectors):
-    names = list(vectors)
-    table = numpy.column_stack([vectors[name] for name in names])
-    lines = ["Title: * spread bench", "Date: Thu Jan  1 00:00:00  1970", "Plotname: Transient Analysis",
-             "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {len(table)}", "Variables:",
-             *(f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)),
-             "Binary:"]
-    return ("\n".join(lines) + "\n").encode() + table.astype("<f8").tobytes()
 
 
 def run(levels, carriers, amplitude=0.5, drawn_ma=0.3):

@@ -3,7 +3,7 @@ import math
 import numpy
 import pytest
 
-from conftest import printed
+from conftest import printed, raw_bytes
 from fringetank.analysis.startup import envelope, main, startup
 
 PERIOD = 6.25e-9  # 160 MHz carrier
@@ -24,18 +24,6 @@ def switched_on(at, amplitude=0.4, offset=0.0):
 def two_halves(first, second):
     # the amplitude changes in the middle of the window that ends a microsecond before the run's end
     return carrier(numpy.where(TIME < RUN - 1e-6 + WINDOW / 2, 0.4 * first, 0.4 * second))
-
-
-# RAW FILE WRITER
-def raw_bytes(vectors):
-    names = list(vectors)
-    table = numpy.column_stack([numpy.asarray(vectors[name], dtype=float) for name in names])
-    lines = ["Title: * startup bench", "Date: Thu Jan  1 00:00:00  1970", "Command: ngspice-45",
-             "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
-             f"No. Points: {len(table)}", "Variables:",
-             *(f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)),
-             "Binary:"]
-    return ("\n".join(lines) + "\n").encode() + table.astype("<f8").tobytes()
 
 
 def write_run(folder, tank, time=TIME, node="v(tank)"):

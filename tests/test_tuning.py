@@ -4,7 +4,7 @@ import re
 import numpy
 import pytest
 
-from conftest import printed
+from conftest import printed, raw_bytes
 from fringetank.analysis.steps import TableError
 from fringetank.analysis.tuning import (MID, STEPS, TUNES, Point, figures, gain, label, main, measure, overlap,
                                         ratios, segments)
@@ -63,16 +63,6 @@ def run(holds, curve=carrier, drift=None):
 
 def short_run(**options):
     return measure(run([HOLD] * len(TUNES), **options), 3, settle=SETTLE, start=START)
-
-
-def raw_bytes(vectors):
-    names = list(vectors)
-    table = numpy.column_stack([vectors[name] for name in names])
-    lines = ["Title: * tuning bench", "Date: Thu Jan  1 00:00:00  1970", "Plotname: Transient Analysis",
-             "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {len(table)}", "Variables:",
-             *(f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)),
-             "Binary:"]
-    return ("\n".join(lines) + "\n").encode() + table.astype("<f8").tobytes()
 
 
 # SEGMENTS
