@@ -62,7 +62,7 @@ curves: $(INSTALLED)
 
 # the carrier table from the tuning bench's last signoff run, and the deck parameter made from it
 carriers: $(INSTALLED)
-	$(PYTHON) -m fringetank.carriers build/signoff/vco/spec/tuning
+	$(PYTHON) -m fringetank.analysis.carriers build/signoff/vco/spec/tuning
 
 signoff: views
 	$(SIGNOFF) run signoff/primitives.toml
@@ -75,7 +75,7 @@ test: rings
 	$(PYTHON) -m pytest -q
 	$(SIGNOFF) run signoff/primitives.toml
 	$(SIGNOFF) run signoff/vco.toml
-	$(PYTHON) -m fringetank.carriers --check $(CORE_RUNS)/osc $(CORE_RUNS)/tuning
+	$(PYTHON) -m fringetank.analysis.carriers --check $(CORE_RUNS)/osc $(CORE_RUNS)/tuning
 	$(SIGNOFF) sim signoff/vco.toml carrier --corner tt --at l_tol=0.0 --out build/signoff/carrier
 	$(PYTHON) -m fringetank.analysis.agree --osc $(CORE_RUNS)/osc $(CORE_RUNS)/tuning \
 		--plain build/signoff/carrier/spec/carrier/tt_l_tol_0.0/run.log $(CORE_RUNS)/tuning/tt_l_tol_0.0/post.log

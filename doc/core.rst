@@ -76,7 +76,10 @@ Varactor
 
 The section study (doc/varactor_sections.rst) chose three sections with their gates on vtune and
 their channels coupled to the tank. Every section is a varactor cell of the library with W 5 um,
-L 1 um fingers.
+L 1 um fingers. The core holds the sections in its own parameters (section_taps in ladder units,
+section_fingers, coupling_sides and fixed_sides in um of square cap_mim_m3_1, bias_lengths in um
+of res_xhigh_po_0p35, ladder_units), and tests/test_core.py holds them equal to the study's
+result, the capacitances through the MIM sizing rule (core.mim_side).
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,6 @@
 """The VCO core's schematic, built from the library's primitives with the core's own parameters."""
 import math
 
-from fringetank.analysis import sections as study
 from fringetank.cell import Cell, Device
 from fringetank.primitives.capbank import capbank
 from fringetank.primitives.mirror import mirror
@@ -27,10 +26,17 @@ PARAMETERS = {
     # coarse bank
     "bank_unit": 18.5, "bank_switch_fingers": 24,
 
+    # varactor sections, one entry a section: the design that the section study chose
+    # (doc/varactor_sections.rst; tests/test_core.py holds these equal to the study's result)
+    "section_taps": (0, 7, 16),  # ladder units under each section's tap: 0, 0.35 and 0.8 V
+    "section_fingers": (12, 10, 10),
+    "coupling_sides": (13.0, 12.0, 12.0),  # um of the square cap_mim_m3_1 from the tank to each channel
+    "fixed_sides": (14.0, 7.0, 7.0),  # um of the square cap_mim_m3_1 from each channel to vss
     # res_xhigh_po_0p35 lengths in um of the bias resistors that doc/varactor_sections.rst gives
-    # (7.0, 9.5 and 20.0 kOhm); taps, fingers and MIMs come from the study's chosen design
+    # (7.0, 9.5 and 20.0 kOhm)
     "bias_lengths": (0.97, 1.315, 2.74),
-    "ladder_unit_l": 0.7,  # um of res_xhigh_po_1p41 for each of the study's ladder units (about 1 kOhm)
+    "ladder_units": 16,  # from vss to vref, 50 mV a unit at the 0.8 V reference
+    "ladder_unit_l": 0.7,  # um of res_xhigh_po_1p41 for each ladder unit (about 1 kOhm)
     "decoupling_unit": 30.0, "decoupling_units": 8,  # MIM units on each of vtune and vbody
 }
 
@@ -44,16 +50,17 @@ def mim_side(capacitance):
     return round(2 * (math.sqrt(capacitance / MIM_F_PER_UM2) - MIM_GROWTH)) / 2
 
 
-def study_sections(bias_lengths):
-    """Ladder tap, fingers, MIM sides and bias length of each section of the chosen design."""
-    design = study.CHOSEN
-    if len(bias_lengths) != len(design.taps):
-        raise ValueError(f"{len(bias_lengths)} bias lengths for {len(design.taps)} sections")
-    unit = study.VREF / study.LADDER_UNITS
-    return [(round(tap / unit), fingers, mim_side(coupling), mim_side(fixed), length)
-            for tap, fingers, coupling, fixed, length in zip(design.taps, design.each("fingers"),
-                                                             design.each("coupling"), design.each("fixed"),
-                                                             bias_lengths)]
+def sections(p):
+    """Ladder tap, fingers, MIM sides and bias length of each varactor section, from the core's parameters."""
+    names = ("section_taps", "section_fingers", "coupling_sides", "fixed_sides", "bias_lengths")
+    counts = {name: len(p[name]) for name in names}
+    if len(set(counts.values())) != 1:
+        raise ValueError("the varactor sections' parameters give unequal counts: "
+                         + ", ".join(f"{count} {name}" for name, count in counts.items()))
+    for tap in p["section_taps"]:
+        if not 0 <= tap <= p["ladder_units"]:
+            raise ValueError(f"section tap {tap} is not on the ladder's {p['ladder_units']} units")
+    return list(zip(*(p[name] for name in names)))
 
 
 def nfet(name, drain, gate, source, body, w, l, fingers):
@@ -109,8 +116,8 @@ def vco_core(name="vco_core", **changes):
                                      **{f"bank[{bit}]": f"bank[{bit}]" for bit in range(3)}})
 
     # VARACTOR LADDER: one resistor from each tap to the next, its length the units between them
-    units = study.LADDER_UNITS
-    rows = study_sections(p["bias_lengths"])
+    units = p["ladder_units"]
+    rows = sections(p)
     stops = sorted({0, units, *(row[0] for row in rows)})
     ladder = {index: "vss" if index == 0 else "vref" if index == units else f"tap{index}" for index in stops}
     for number, (bottom, top) in enumerate(zip(stops, stops[1:])):

@@ -3,10 +3,10 @@ from pathlib import Path
 
 import pytest
 
-from fringetank import carriers
+from fringetank.analysis import carriers
 from fringetank.analysis.steps import read_columns
 from fringetank.analysis.tuning import TUNES, label
-from fringetank.carriers import (CODES, CORNERS, INDUCTORS, check, deck_parameter, main, measured, parse_run,
+from fringetank.analysis.carriers import (CODES, CORNERS, INDUCTORS, check, deck_parameter, main, measured, parse_run,
                                  read_table, write_table)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -548,7 +548,7 @@ def test_main_check_without_folders_fails(capsys):
 
 # MAKE TARGETS
 def carrier_commands():
-    return [line.split() for line in (ROOT / "Makefile").read_text().splitlines() if "-m fringetank.carriers" in line]
+    return [line.split() for line in (ROOT / "Makefile").read_text().splitlines() if "-m fringetank.analysis.carriers" in line]
 
 
 def test_make_carriers_reads_the_tuning_runs():

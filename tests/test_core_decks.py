@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from fringetank.analysis import spread, startup, tuning
-from fringetank.carriers import read_table
+from fringetank.analysis.carriers import read_table
 from test_tuning_deck import POINTS_PER_CYCLE, SPARE_CYCLES, SPREAD, STEP_LIMIT, holds
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -12,7 +12,7 @@ from conftest import printed, raw_bytes
 from fringetank.analysis.osc import (Device, TableError, carrier, forward, judge, main, read_netlist, read_raw,
                                      realised_q, stress, supply_ma, swing)
 from fringetank.analysis.steps import read_columns
-from fringetank.carriers import read_table as read_carriers
+from fringetank.analysis.carriers import read_table as read_carriers
 from fringetank.tech import sky130
 
 ROOT = Path(__file__).resolve().parent.parent

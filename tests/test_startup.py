@@ -1,4 +1,7 @@
 import math
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy
 import pytest
@@ -6,6 +9,7 @@ import pytest
 from conftest import printed, raw_bytes
 from fringetank.analysis.startup import envelope, main, startup
 
+ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 6.25e-9  # 160 MHz carrier
 STEP = PERIOD / 40  # every crest and trough falls on a sample, so a window's swing is exact
 WINDOW = 10e-9
@@ -231,6 +235,28 @@ def test_argument_refused(tmp_path, monkeypatch, capsys):
     assert code == 1
     assert out == ""
     assert err.startswith("usage:")
+
+
+def command(folder, *arguments):
+    """The post script as signoff runs it: python3 -m with the run folder in SIGNOFF_DIR."""
+    environment = {"SIGNOFF_DIR": str(folder), "PATH": ""}
+    return subprocess.run([sys.executable, "-m", "fringetank.analysis.startup", *arguments], cwd=ROOT,
+                          env=environment, capture_output=True, text=True)
+
+
+def test_command_without_arguments_prints_t90(tmp_path):
+    result = command(write_run(tmp_path, switched_on(3.0002e-6)))
+    assert result.returncode == 0, result.stderr
+    assert set(printed(result.stdout)) == {"t90_us", "final_vpp"}
+
+
+@pytest.mark.parametrize("arguments", [("stray",), ("--window", "10e-9"), ("",)], ids=["stray", "option", "empty"])
+def test_command_with_an_argument_refused(tmp_path, arguments):
+    # the same good run as above; only the argument differs
+    result = command(write_run(tmp_path, switched_on(3.0002e-6)), *arguments)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr.startswith("usage:")
 
 
 def test_empty_signoff_dir_fails(tmp_path, monkeypatch, capsys):

@@ -1,5 +1,8 @@
 import math
 import re
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy
 import pytest
@@ -8,7 +11,7 @@ from conftest import printed, raw_bytes
 from fringetank.analysis.steps import TableError
 from fringetank.analysis.tuning import (MID, STEPS, TUNES, Point, figures, gain, label, main, measure, overlap,
                                         ratios, segments)
-from fringetank.carriers import read_table as read_carriers
+from fringetank.analysis.carriers import read_table as read_carriers
 
 DT = 20e-12  # s between samples
 RAMP = 50  # samples from one tune step to the next
@@ -307,12 +310,34 @@ def test_missing_code_refused():
         figures(pair("steep", "flat"), codes=(0, 1, 2))
 
 
+@pytest.mark.parametrize("where", ["f_low", "mid", "f_high"])
+@pytest.mark.parametrize("reverse", [False, True], ids=["as built", "reversed"])
+def test_repeated_point_refused(where, reverse):
+    # a second point of one code and tune voltage: a lower carrier at code 1 and 1.5 V would be
+    # taken as f_low, one at code 1 and 1.0 V would change the mid gain, a higher one at code 0
+    # and 0.3 V would be taken as f_high; each is refused, in either order
+    code, tune, carrier = {"f_low": (1, 1.5, 149.69e6), "mid": (1, 1.0, 222.0e6),
+                           "f_high": (0, 0.3, 260.0e6)}[where]
+    points = pair("steep", "flat") + [point(code, tune, carrier)]
+    if reverse:
+        points.reverse()
+    with pytest.raises(ValueError, match=f"code {code} at {tune:g} V is given twice"):
+        figures(points, codes=(0, 1))
+
+
+def test_repeated_point_refused_by_at():
+    points = curve(0, CURVES["steep"]) + [point(0, 0.8, 240e6)]
+    with pytest.raises(ValueError, match="2 points of code 0 at 0.8 V, one is needed"):
+        gain(points, 0, 0.8, 1.0)
+
+
 def test_no_points_refused():
     with pytest.raises(ValueError, match="no point"):
         figures([], codes=(0, 1))
 
 
 # MAIN
+ROOT = Path(__file__).resolve().parent.parent
 BASE = {0: 250e6, 7: 180e6}  # Hz at 0.3 V
 SLOPE = {0: 20e6, 7: 10e6}  # Hz/V at 0.3 V
 BEND = 4e6  # Hz/V^2 that the gain falls by
@@ -430,6 +455,29 @@ def test_main_refused(runs, bench, arguments, message):
     assert err.startswith("FAIL: ")
     assert len(err.splitlines()) == 1
     assert re.search(message, err), err
+
+
+def command(folder, *arguments):
+    """The post script as signoff runs it: python3 -m with the run folder and the inductor in the environment."""
+    environment = {"SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": "tt", "SIGNOFF_L_TOL": "0", "SIGNOFF_Q_L": "32",
+                   "PATH": ""}
+    return subprocess.run([sys.executable, "-m", "fringetank.analysis.tuning", *arguments], cwd=ROOT,
+                          env=environment, capture_output=True, text=True)
+
+
+def test_command_prints_the_figures(runs):
+    result = command(runs, "--codes", "0,7")
+    assert result.returncode == 0, result.stderr
+    assert printed(result.stdout)["f_low_mhz"] == pytest.approx((180 - 12 + 5.76), rel=1e-6)
+
+
+@pytest.mark.parametrize("arguments", [("--codes",), ("--codes", "0,7", "stray"), ("stray",)],
+                         ids=["no value", "stray after", "stray"])
+def test_command_with_a_bad_argument_refused(runs, arguments):
+    result = command(runs, *arguments)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr.startswith("FAIL: usage:")
 
 
 def test_main_garbled_raw_refused(runs, bench, tmp_path):

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from fringetank.analysis import tuning
-from fringetank.carriers import read_table
+from fringetank.analysis.carriers import read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 SPREAD = 0.02  # a code's carriers lie within 2 % of its table entries over the tune range

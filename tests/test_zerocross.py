@@ -3,9 +3,12 @@ import subprocess
 import sys
 from pathlib import Path
 
+from unittest.mock import patch
+
 import numpy
 import pytest
 
+from fringetank.analysis import zerocross
 from fringetank.analysis.steps import TableError
 from fringetank.analysis.zerocross import frequency, main, read_trace
 
@@ -189,26 +192,68 @@ def test_exactly_enough_crossings():
 
 
 def test_undecided_level_refused():
-    # The mean falls by 10 mV a cycle, and a pulse to 0.66 V at the trough of cycle 20 is a rising
-    # crossing whenever the level is below 0.66 V. Counted, it ends the window of cycles 4.25 to
-    # 44.25 one cycle early, and the window's mean is the ramp at cycle 23.75 (0.6625 V) instead of
-    # 24.25 (0.6575 V), with under 1 mV from the pulse and the ends. Each pass flips the window.
+    # The mean falls by 10 mV a cycle, which the local mean follows, and a pulse to 0.74 V sits at the
+    # trough of cycle 20. Not counted, it leaves the local mean there at about 0.73 V, under the pulse,
+    # so the next pass counts it; counted, it splits cycle 20 in two and the means of the cycles about
+    # it put the local mean at about 0.76 V, over the pulse. Each pass flips the window.
+    time = numpy.arange(int(61.37 * 60)) / (F0 * 61.37)
+    cycles = time * F0
+    value = OFFSET - 1e-2 * cycles - 0.5 * numpy.cos(2 * math.pi * cycles)
+    value[numpy.abs(cycles - 20) < 0.03] = 0.74
+    with pytest.raises(ValueError, match="still move"):
+        frequency(time, value, settle_cycles=4, window_cycles=40)
+
+
+def test_pulse_under_the_local_mean_not_counted():
+    # The same falling mean with a pulse to 0.66 V, some 40 mV under the local mean at cycle 20's
+    # trough: it is no crossing, and the carrier reads right. A fixed level (the window's mean,
+    # about 0.66 V) took it for one.
     time = numpy.arange(int(61.37 * 60)) / (F0 * 61.37)
     cycles = time * F0
     value = OFFSET - 1e-2 * cycles - 0.5 * numpy.cos(2 * math.pi * cycles)
     value[numpy.abs(cycles - 20) < 0.03] = 0.66
-    with pytest.raises(ValueError, match="still move"):
-        frequency(time, value, settle_cycles=4, window_cycles=40)
+    result = frequency(time, value, settle_cycles=4, window_cycles=40)
+    assert result.crossings == 41
+    assert result.frequency_hz == pytest.approx(F0, rel=1e-6)
+
+
+@pytest.mark.parametrize("slope", [-11.2e3, 11.2e3])
+def test_drifting_baseline_within_1_ppm(slope):
+    # 210.14 MHz at 0.53 V peak on a baseline that moves 11.2 mV/us either way. A fixed level moves
+    # each rising crossing by the drift over the sine's slope there, 2 pi f A = 6.998e8 V/s, so the
+    # period by slope / (2 pi f A) of itself: 16.0 ppm, long for a falling baseline and short for a
+    # rising one. The window's halves share it, so the 10 ppm test cannot see it.
+    carrier, amplitude = 210.14e6, 0.53
+    assert abs(slope) / (2 * math.pi * carrier * amplitude) == pytest.approx(16.0e-6, abs=0.05e-6)
+    time = numpy.arange(int(37.3 * 30)) / (carrier * 37.3)
+    value = OFFSET + amplitude * numpy.sin(2 * math.pi * carrier * time + PHASE)
+    result = frequency(time, value + slope * time, settle_cycles=2, window_cycles=8)
+    assert result.frequency_hz == pytest.approx(carrier, rel=1e-6)
+    # against the same sine without the drift; a local mean read on straight lines between samples
+    # at the crests put that one 0.56 ppm low with its halves 1.3 ppm apart
+    steady = frequency(time, value, settle_cycles=2, window_cycles=8)
+    assert steady.frequency_hz == pytest.approx(carrier, rel=0.1e-6)
+    assert result.frequency_hz == pytest.approx(steady.frequency_hz, rel=0.1e-6)
+
+
+def test_drift_needs_passes():
+    # The drifting case moves its window's crossings on the first pass of the local mean, so a single
+    # pass is an undecided level and is refused.
+    carrier = 210.14e6
+    time = numpy.arange(int(37.3 * 30)) / (carrier * 37.3)
+    value = OFFSET + 0.53 * numpy.sin(2 * math.pi * carrier * time + PHASE) - 11.2e3 * time
+    with patch.object(zerocross, "PASSES", 1), pytest.raises(ValueError, match="still move .* after 1 passes"):
+        frequency(time, value, settle_cycles=2, window_cycles=8)
 
 
 def test_window_running_out_refused():
     # Three flat cycles at 0.4 V pull the plain mean to about 0.8 V. The trace then ends at cycle
     # 15.234, where the cosine has risen to 0.85 V, so the last crossing of the plain mean is there
-    # and the window mean of 0.9 V has no crossing in cycle 15.
+    # and the local mean of 0.9 V has no crossing in cycle 15.
     cycles = numpy.append(numpy.arange(int(61.37 * 15.234)) / 61.37, 15.234)
     value = numpy.where(cycles < 3, 0.4, OFFSET - 0.5 * numpy.cos(2 * math.pi * cycles))
     assert value[-1] == pytest.approx(0.85, abs=1e-3)
-    with pytest.raises(ValueError, match="has 10 rising crossings of the window mean .* 11 are needed"):
+    with pytest.raises(ValueError, match="has 10 rising crossings of the local mean .* 11 are needed"):
         frequency(cycles / F0, value, settle_cycles=2, window_cycles=10)
 
 

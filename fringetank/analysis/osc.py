@@ -10,7 +10,7 @@ import numpy
 
 from fringetank.analysis import zerocross
 from fringetank.analysis.steps import TableError, number
-from fringetank.carriers import read_table as read_carriers
+from fringetank.analysis.carriers import read_table as read_carriers
 
 RUNS = ("osc_c0_t0p3", "osc_c0_t1p5", "osc_c7_t0p3", "osc_c7_t1p5")
 RUN_NAME_CODE = re.compile(r"osc_c(\d)_t\d+p\d+")

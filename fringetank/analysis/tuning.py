@@ -105,10 +105,23 @@ def measure(vectors, code, path="raw file", tunes=TUNES, settle=SETTLE_TAUS * TA
 
 
 def at(points, code, tune):
+    found = [point for point in points if point.code == code and math.isclose(point.tune, tune, abs_tol=1e-9)]
+    if not found:
+        raise ValueError(f"no point of code {code} at {tune:g} V")
+    if len(found) > 1:
+        raise ValueError(f"{len(found)} points of code {code} at {tune:g} V, one is needed")
+    return found[0]
+
+
+def single(points):
+    """Refuse a code and tune voltage given twice, whose second carrier the extremes would take in."""
+    seen = {}
     for point in points:
-        if point.code == code and math.isclose(point.tune, tune, abs_tol=1e-9):
-            return point
-    raise ValueError(f"no point of code {code} at {tune:g} V")
+        key = (point.code, round(point.tune, 6))
+        if key in seen:
+            raise ValueError(f"code {point.code} at {point.tune:g} V is given twice "
+                             f"({seen[key].frequency_hz!r} and {point.frequency_hz!r} Hz)")
+        seen[key] = point
 
 
 def gain(points, code, low, high):
@@ -152,6 +165,7 @@ def figures(points, codes=CODES, mid=MID, steps=STEPS):
     """The bench's figures over every code; a worst is the first code that reaches it."""
     if not points:
         raise ValueError("no point to judge")
+    single(points)
     lowest = min(points, key=lambda point: point.frequency_hz)
     highest = max(points, key=lambda point: point.frequency_hz)
     mids = [(gain(points, code, *mid), code) for code in codes]

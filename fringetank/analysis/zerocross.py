@@ -1,4 +1,4 @@
-"""Oscillation frequency of a transient trace from its rising crossings of the mean."""
+"""Oscillation frequency of a transient trace from its rising crossings of the local mean."""
 import math
 import numbers
 import os
@@ -13,7 +13,7 @@ from fringetank.analysis.steps import TableError, number, read_columns
 
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*", re.ASCII)
 COUNT = re.compile(r"[0-9]+", re.ASCII)
-PASSES = 3
+PASSES = 8
 
 
 @dataclass(frozen=True)
@@ -130,8 +130,50 @@ def average(time, value, begin, end):
     return float(area / (end - begin))
 
 
+def cubic_at(time, value, at):
+    """The trace at times at, each on the cubic through the two samples on either side of it."""
+    index = numpy.clip(numpy.searchsorted(time, at) - 1, 1, len(time) - 3)
+    total = numpy.zeros(len(at))
+    for j in range(4):
+        term = value[index + j - 1].copy()
+        for m in range(4):
+            if m != j:
+                term *= (at - time[index + m - 1]) / (time[index + j - 1] - time[index + m - 1])
+        total += term
+    return total
+
+
+def local_mean(time, value, edges):
+    """The trace's local mean at each sample, from the window's rising crossings (edges).
+
+    Each cycle runs from a quarter period after one rising crossing to a quarter period after the
+    next, near crest to crest for a sine. Its mean is put at its middle, and the means are joined
+    by straight lines carried on straight past the ends. A cycle from one rising crossing to the
+    next would read a growing or decaying sine's mean off by the amplitude's slope over 2 pi f, a
+    level that moves as the slope does, while a crest-to-crest cycle does not.
+    """
+    quarters = edges[:-1] + numpy.diff(edges) / 4
+    if len(quarters) < 3 or len(time) < 4:
+        return numpy.full(len(time), average(time, value, edges[0], edges[-1]))
+    middles = (quarters[:-1] + quarters[1:]) / 2
+    # Each mean is the difference of the trace's running integral, read on a cubic between samples.
+    # A crest is where the trace bends most, so a straight line between the samples on either side
+    # of a cycle's end would misread its mean by up to A (2 pi)^2 / (12 n^3) at n samples a cycle,
+    # some 1e-5 of a cycle in the crossing at 37 samples.
+    running = numpy.concatenate(([0.0], numpy.cumsum((value[1:] + value[:-1]) / 2 * numpy.diff(time))))
+    ends = cubic_at(time, running, quarters)
+    means = numpy.diff(ends) / numpy.diff(quarters)
+    if not numpy.isfinite(means).all():
+        raise ValueError("mean over a cycle of the window is not finite")
+    level = numpy.interp(time, middles, means)
+    before, past = time < middles[0], time > middles[-1]
+    level[before] = means[0] + (time[before] - middles[0]) * (means[1] - means[0]) / (middles[1] - middles[0])
+    level[past] = means[-1] + (time[past] - middles[-1]) * (means[-1] - means[-2]) / (middles[-1] - middles[-2])
+    return level
+
+
 def frequency(time, value, *, settle_cycles, window_cycles, start=0.0, settle_ppm=10.0):
-    """Frequency in Hz of the rising crossings of the trace about its mean, over a settled window."""
+    """Frequency in Hz of the rising crossings of the trace about its local mean, over a settled window."""
     time = samples("time", time)
     value = samples("value", value)
     if len(time) != len(value):
@@ -156,9 +198,12 @@ def frequency(time, value, *, settle_cycles, window_cycles, start=0.0, settle_pp
         raise ValueError(f"trace is flat at {after[0]!r} after start {start!r}")
     needed = settle + window + 1
 
-    # The window is placed by counting crossings of the plain mean of the samples, and the level is
-    # then taken over the window itself with its crossings followed in time. Counting afresh at each
-    # level would let a crossing near start, or a small hump, move the window by a whole cycle.
+    # The window is placed by counting crossings of the plain mean of the samples. Each crossing is
+    # then taken about the local mean (local_mean), with the window's crossings followed in time
+    # from pass to pass. A fixed level would move each crossing by the baseline's drift over
+    # 2 pi f A, a frequency error of the drift's slope over 2 pi f A that both halves of the window
+    # share, so the settling test cannot see it. Counting afresh at each level would let a crossing
+    # near start, or a small hump, move the window by a whole cycle.
     level = float(numpy.mean(after))
     if not math.isfinite(level):
         raise ValueError("mean of the samples after start is not finite")
@@ -168,21 +213,22 @@ def frequency(time, value, *, settle_cycles, window_cycles, start=0.0, settle_pp
                          f"settle {settle} and window {window} cycles need {needed}")
     edges = crossings[settle:needed]
     for _ in range(PASSES):
-        level = average(time, value, edges[0], edges[-1])
-        if not math.isfinite(level):
-            raise ValueError("mean over the window is not finite")
-        crossings = rising(time, value, level, -math.inf)
+        local = local_mean(time, value, edges)
+        crossings = rising(time, value - local, 0.0, -math.inf)
         anchor = int(numpy.argmin(numpy.abs(crossings - edges[0])))
         moved = crossings[anchor:anchor + window + 1]
         if len(moved) < window + 1:
-            raise ValueError(f"window from {edges[0]!r} s has {len(moved)} rising crossings of the window mean "
-                             f"{level:.6g} before the trace ends, {window + 1} are needed")
+            raise ValueError(f"window from {edges[0]!r} s has {len(moved)} rising crossings of the local mean "
+                             f"before the trace ends, {window + 1} are needed")
         shift = float(numpy.max(numpy.abs(moved - edges)))
         edges = moved
         if shift <= 1e-9 * (edges[-1] - edges[0]):
             break
     else:
-        raise ValueError(f"window crossings still move by {shift:.3g} s after {PASSES} passes of the mean level")
+        raise ValueError(f"window crossings still move by {shift:.3g} s after {PASSES} passes of the local mean")
+    level = average(time, value, edges[0], edges[-1])
+    if not math.isfinite(level):
+        raise ValueError("mean over the window is not finite")
 
     # FIGURES
     half = window // 2

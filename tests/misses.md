@@ -88,8 +88,11 @@ The zero-crossing code (fringetank/analysis/zerocross.py) does not judge these:
 
 - noise near the crossing level, because it has no hysteresis; extra crossings then show as a
   settle failure rather than a wrong figure;
-- its guard against a window mean that is not finite, for which no input has been found that
-  passes the plain-mean check and still reaches it.
+- its guards against a cycle mean or a window mean that is not finite, for which no input has
+  been found that passes the plain-mean check and still reaches them;
+- a baseline that bends within a cycle or two, such as a step, because the local mean joins
+  cycle means by straight lines; a crest-to-crest cycle cancels a steady growth or decay of the
+  amplitude to first order only.
 
 The section study (fringetank/analysis/sections.py) and the prediction post script
 (fringetank/analysis/prediction.py) have these gaps:
