@@ -144,13 +144,14 @@ def cubic_at(time, value, at):
 
 
 def local_mean(time, value, edges):
-    """The trace's local mean at each sample, from the window's rising crossings (edges).
+    """The trace's local mean at each sample: a straight line fitted to the window's cycle means.
 
-    Each cycle runs from a quarter period after one rising crossing to a quarter period after the
-    next, near crest to crest for a sine. Its mean is put at its middle, and the means are joined
-    by straight lines carried on straight past the ends. A cycle from one rising crossing to the
-    next would read a growing or decaying sine's mean off by the amplitude's slope over 2 pi f, a
-    level that moves as the slope does, while a crest-to-crest cycle does not.
+    Each cycle runs from a quarter period after one rising crossing (edges) to a quarter period
+    after the next, near crest to crest for a sine, and its mean is put at its middle. A cycle
+    from one rising crossing to the next would read a growing or decaying sine's mean off by the
+    amplitude's slope over 2 pi f, a level that moves as the slope does, while a crest-to-crest
+    cycle does not. Straight lines from one cycle's mean to the next doubled the window halves'
+    difference on some tuning runs, so one line is fitted over the window.
     """
     quarters = edges[:-1] + numpy.diff(edges) / 4
     if len(quarters) < 3 or len(time) < 4:
@@ -165,11 +166,8 @@ def local_mean(time, value, edges):
     means = numpy.diff(ends) / numpy.diff(quarters)
     if not numpy.isfinite(means).all():
         raise ValueError("mean over a cycle of the window is not finite")
-    level = numpy.interp(time, middles, means)
-    before, past = time < middles[0], time > middles[-1]
-    level[before] = means[0] + (time[before] - middles[0]) * (means[1] - means[0]) / (middles[1] - middles[0])
-    level[past] = means[-1] + (time[past] - middles[-1]) * (means[-1] - means[-2]) / (middles[-1] - middles[-2])
-    return level
+    slope, offset = numpy.polyfit(middles - middles[0], means, 1)
+    return offset + slope * (time - middles[0])
 
 
 def frequency(time, value, *, settle_cycles, window_cycles, start=0.0, settle_ppm=10.0):

@@ -324,8 +324,8 @@ and a quadratic one whose average is worked out in the test.
 
 fringetank/analysis/zerocross.py measures a frequency from the rising crossings of a trace
 about its local mean, over a window counted in cycles after a settling time counted in cycles.
-The local mean is each crest-to-crest cycle's mean, put at its middle and joined by straight
-lines, so that a drifting baseline does not move the crossings: a 210.14 MHz sine of 0.53 V
+The local mean is a straight line fitted over the window to each crest-to-crest cycle's mean,
+so that a drifting baseline does not move the crossings: a 210.14 MHz sine of 0.53 V
 on a baseline moving 11.2 mV/us read 16 ppm off about a fixed level, with both window halves
 off alike, and reads within 1 ppm about the local mean (tests/test_zerocross.py). Each
 crossing is placed on the cubic through the two samples on either side of it (on the line

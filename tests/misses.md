@@ -90,9 +90,14 @@ The zero-crossing code (fringetank/analysis/zerocross.py) does not judge these:
   settle failure rather than a wrong figure;
 - its guards against a cycle mean or a window mean that is not finite, for which no input has
   been found that passes the plain-mean check and still reaches them;
-- a baseline that bends within a cycle or two, such as a step, because the local mean joins
-  cycle means by straight lines; a crest-to-crest cycle cancels a steady growth or decay of the
-  amplitude to first order only.
+- a baseline that bends within the window, such as a step, because the local mean is one
+  straight line fitted to the window's cycle means; a crest-to-crest cycle cancels a steady
+  growth or decay of the amplitude to first order only;
+- test_zerocross.py::test_pulse_under_the_local_mean_not_counted (strict xfail): a pulse that
+  crosses no level still tilts the fitted mean. A pulse to 0.66 V for 6 percent of cycle 20 of
+  a 40-cycle window on a falling mean raises that cycle's mean by 30 mV and reads the carrier
+  7.7 ppm high with the halves 0.001 ppm apart, so the settling test does not see it. The fixed
+  level that came before refused the same trace as undecided.
 
 The section study (fringetank/analysis/sections.py) and the prediction post script
 (fringetank/analysis/prediction.py) have these gaps:
