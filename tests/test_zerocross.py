@@ -2,7 +2,6 @@ import math
 import subprocess
 import sys
 from pathlib import Path
-
 from unittest.mock import patch
 
 import numpy
@@ -231,8 +230,8 @@ def test_drifting_baseline_within_1_ppm(slope):
     value = OFFSET + amplitude * numpy.sin(2 * math.pi * carrier * time + PHASE)
     result = frequency(time, value + slope * time, settle_cycles=2, window_cycles=8)
     assert result.frequency_hz == pytest.approx(carrier, rel=1e-6)
-    # against the same sine without the drift; a local mean read on straight lines between samples
-    # at the crests put that one 0.56 ppm low with its halves 1.3 ppm apart
+    # against the same sine without the drift; cycle means read on straight lines between samples
+    # at the crests put that one 0.20 ppm low
     steady = frequency(time, value, settle_cycles=2, window_cycles=8)
     assert steady.frequency_hz == pytest.approx(carrier, rel=0.1e-6)
     assert result.frequency_hz == pytest.approx(steady.frequency_hz, rel=0.1e-6)

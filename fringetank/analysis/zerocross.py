@@ -95,26 +95,28 @@ def rising(time, value, level, start):
     return crossings[crossings >= start]
 
 
+def cubic(points, values, at):
+    """The cubic through four points (rows of points and values) at times at."""
+    total = numpy.zeros(numpy.shape(at))
+    for j in range(4):
+        term = values[j].copy()
+        for m in range(4):
+            if m != j:
+                term *= (at - points[m]) / (points[j] - points[m])
+        total += term
+    return total
+
+
 def cubic_roots(time, value, index, steps=60):
     """Root between samples index and index + 1 of the cubic through samples index - 1 to index + 2."""
     points = numpy.stack([time[index + k] for k in (-1, 0, 1, 2)])
     values = numpy.stack([value[index + k] for k in (-1, 0, 1, 2)])
 
-    def cubic(at):
-        total = numpy.zeros_like(at)
-        for j in range(4):
-            term = values[j].copy()
-            for m in range(4):
-                if m != j:
-                    term *= (at - points[m]) / (points[j] - points[m])
-            total += term
-        return total
-
     # the cubic passes through both samples, which lie on either side of the level
     low, high = points[1].copy(), points[2].copy()
     for _ in range(steps):
         middle = (low + high) / 2
-        up = cubic(middle) >= 0
+        up = cubic(points, values, middle) >= 0
         high = numpy.where(up, middle, high)
         low = numpy.where(up, low, middle)
     return (low + high) / 2
@@ -133,14 +135,8 @@ def average(time, value, begin, end):
 def cubic_at(time, value, at):
     """The trace at times at, each on the cubic through the two samples on either side of it."""
     index = numpy.clip(numpy.searchsorted(time, at) - 1, 1, len(time) - 3)
-    total = numpy.zeros(len(at))
-    for j in range(4):
-        term = value[index + j - 1].copy()
-        for m in range(4):
-            if m != j:
-                term *= (at - time[index + m - 1]) / (time[index + j - 1] - time[index + m - 1])
-        total += term
-    return total
+    rows = (index - 1, index, index + 1, index + 2)
+    return cubic(numpy.stack([time[row] for row in rows]), numpy.stack([value[row] for row in rows]), at)
 
 
 def local_mean(time, value, edges):
