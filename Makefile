@@ -15,9 +15,9 @@ ifeq ($(PYTHON),$(VENV)/bin/python3)
 INSTALLED = $(VENV)/installed
 endif
 
-.PHONY: all views cells probes rings guard signoff study curves carriers test clean
+.PHONY: all views pex references compare cells probes rings guard signoff study curves carriers test clean
 
-all: views signoff
+all: pex signoff
 
 # VENV
 $(VENV)/installed: pyproject.toml
@@ -27,6 +27,29 @@ $(VENV)/installed: pyproject.toml
 
 views: $(INSTALLED)
 	$(PYTHON) -m fringetank.build
+
+# the core's own extraction, the netlist that signoff/vco.toml signs off: Magic's c and rc netlists of
+# the GDS, reduced to merged fingers, joined 0.35 um chains and a few wire resistors on the tank's path
+KEPT = tank vss xbank_d0 xbank_d1 xbank_d2
+APART = xbank_d0 xbank_d1 xbank_d2
+FOCUS = xbank_d0,xbank_d1,xbank_d2
+pex: views
+	$(PYTHON) -m fringetank.extraction extract build/gds/vco_core.gds vco_core --mode rc --out build/pex
+	$(PYTHON) -m fringetank.extraction reduce build/pex/vco_core.c.spice --rc build/pex/vco_core.rc.spice \
+		--schematic build/spice/vco_core.spice --keep $(KEPT) --apart $(APART) --focus vss=$(FOCUS) \
+		-o build/pex/vco_core.spice
+
+# Magic's own extractions of the core as references: c alone, and rc in full on the kept nets
+references: pex
+	$(PYTHON) -m fringetank.extraction reduce build/pex/vco_core.c.spice --schematic build/spice/vco_core.spice \
+		--reference -o build/pex/vco_core.reference_c.spice
+	$(PYTHON) -m fringetank.extraction reduce build/pex/vco_core.c.spice --rc build/pex/vco_core.rc.spice \
+		--schematic build/spice/vco_core.spice --keep $(KEPT) --reference --quick 1e-12 \
+		-o build/pex/vco_core.reference_rc.spice
+
+# the project's extraction against Magic's at tt, codes 0 and 7 at 0.3 V of tune
+compare: references
+	$(PYTHON) -m fringetank.analysis.compare
 
 cells: $(INSTALLED)
 	$(PYTHON) -m fringetank.build --commit
@@ -42,9 +65,9 @@ rings: views
 	$(MAKE) --no-print-directory guard || status=1; \
 	exit $$status
 
-# the guard rings of the varactors as built, without a rebuild
+# the guard rings of the varactors and of the core as built, without a rebuild
 guard: $(INSTALLED)
-	$(PYTHON) -m fringetank.checks.guard_ring --net vss $(VARACTORS:%=build/gds/%.gds)
+	$(PYTHON) -m fringetank.checks.guard_ring --net vss $(VARACTORS:%=build/gds/%.gds) build/gds/vco_core.gds
 
 # the varactor section study: the cvmap bench at three corners, then its tables and plot
 STUDY_CORNERS = tt ss_cold ff_hot
@@ -64,21 +87,30 @@ curves: $(INSTALLED)
 carriers: $(INSTALLED)
 	$(PYTHON) -m fringetank.analysis.carriers build/signoff/vco/spec/tuning
 
-signoff: views
+signoff: pex
 	$(SIGNOFF) run signoff/primitives.toml
 	$(SIGNOFF) run signoff/vco.toml
 
 # after the sign-off: realised Q of every run, the tuning bench against the osc bench where both
-# ran, and one of its carriers against a plain transient (the carrier bench, which no row runs)
+# ran, and one of its carriers against a plain transient (the carrier bench, which no row runs).
+# The comparison of the core's extraction with Magic's runs beside the rest, and its result is
+# read at the end; it fails the target like any other step.
 CORE_RUNS = build/signoff/vco/spec
-test: rings
-	$(PYTHON) -m pytest -q
-	$(SIGNOFF) run signoff/primitives.toml
-	$(SIGNOFF) run signoff/vco.toml
-	$(PYTHON) -m fringetank.analysis.carriers --check $(CORE_RUNS)/osc $(CORE_RUNS)/tuning
-	$(SIGNOFF) sim signoff/vco.toml carrier --corner tt --at l_tol=0.0 --out build/signoff/carrier
+test: rings references
+	rm -f build/compare.txt; \
+	$(PYTHON) -m fringetank.analysis.compare > build/compare.txt 2>&1 & compare=$$!; \
+	status=0; \
+	$(PYTHON) -m pytest -q || status=1; \
+	$(SIGNOFF) run signoff/primitives.toml || status=1; \
+	$(SIGNOFF) run signoff/vco.toml || status=1; \
+	$(PYTHON) -m fringetank.analysis.carriers --check $(CORE_RUNS)/osc $(CORE_RUNS)/tuning || status=1; \
+	$(SIGNOFF) sim signoff/vco.toml carrier --corner tt --at l_tol=0.0 --out build/signoff/carrier || status=1; \
 	$(PYTHON) -m fringetank.analysis.agree --osc $(CORE_RUNS)/osc $(CORE_RUNS)/tuning \
-		--plain build/signoff/carrier/spec/carrier/tt_l_tol_0.0/run.log $(CORE_RUNS)/tuning/tt_l_tol_0.0/post.log
+		--plain build/signoff/carrier/spec/carrier/tt_l_tol_0.0/run.log \
+		$(CORE_RUNS)/tuning/tt_l_tol_0.0/post.log || status=1; \
+	wait $$compare || status=1; \
+	echo "=== comparison of the core's extraction with Magic's"; cat build/compare.txt; \
+	exit $$status
 
 clean:
 	rm -rf build

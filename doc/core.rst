@@ -3,9 +3,9 @@ VCO core
 
 The core is a common-drain NMOS Colpitts on a 1.8 V supply, as the plan describes it.
 fringetank/core.py builds its schematic (cells/vco_core.sch and .sym, generated) from the
-library's primitives with the core's own parameters. It is not laid out yet. The rules below
-come from the reviews of the plan (see doc/design_review.rst) and bind the schematic and the
-layout.
+library's primitives with the core's own parameters, and fringetank/core_layout.py draws its
+layout from the same primitives and parameters (see Layout). The rules below come from the
+reviews of the plan (see doc/design_review.rst) and bind the schematic and the layout.
 
 Schematic
 ---------
@@ -18,7 +18,10 @@ Schematic
      - Nets
    * - M1
      - nfet_01v8, 20 fingers of W 5 um, L 0.15 um, in its own deep n-well
-     - drain vdd, gate tank, source and body on source
+     - drain vdd, gate behind the gate stopper, source and body on source
+   * - Gate stopper
+     - res_xhigh_po_5p73 of L 0.62 um, about 250 Ohm
+     - tank to M1's gate
    * - Cascode
      - nfet_01v8, 4 fingers of W 5 um, L 0.15 um, in its own deep n-well
      - drain source, gate vcasc, source and body on tail
@@ -34,9 +37,9 @@ Schematic
        (W 5 um, L 0.15 um) gated by bank[0], bank[1] and bank[2]
      - gates on iref, switches into tail
    * - Reference
-     - one res_xhigh_po_1p41 unit of L 2.5 um from vdd, then the library trim string
-       (units of L 2.5 um, switches of 8 fingers)
-     - a on that unit, b into iref
+     - the library trim string (units of L 2.5 um, switches of 8 fingers) with two fixed units
+       at its top, each segment drawn as one body (see Trim string)
+     - a on vdd, b into iref
    * - Coarse bank
      - the library bank with 18.5 by 18.5 um units and switches of 24 fingers a unit
      - top on tank
@@ -337,3 +340,161 @@ The least swing of both widths is at code 7 and 0.3 V, and the supply moves by 0
 0.4 Vpp, t90 at most 10 us). So the faults quarter_width_swing and quarter_width_startup
 would not fail, and both stay listed misses (tests/misses.md), as the plan and the review's
 finding 4 foresaw. M1 is not made weaker to catch them.
+
+Layout
+------
+
+fringetank/core_layout.py draws vco_core from the library's primitives with the core's own
+parameters, and fringetank/build.py writes it as a Magic Tcl script (build/tcl/vco_core.tcl,
+generated) like every other cell. The schematic is still the generated one, so LVS compares two
+views that were written apart. The floorplan follows the plan:
+
+- The bank sits whole in the middle, pull-ups, gate dividers and their MIMs included, as its own
+  generator draws it. Its top plates run up on metal4 into a tank bus 10 um tall, which carries
+  the tank port's label at its middle, over the bank's vss metal4, where the vss port is
+  labelled. The bank's drains stay inside the bank.
+- Above the bus sit the three varactor sections, each with its coupling MIM on the bus and its
+  fixed MIM beside it, the bias resistor under the channel's metal3 strap, the ladder at the
+  left, and M1 in its deep n-well at the right behind the gate stopper (see below). The rails of
+  vss, vdd, vtune and vbody run on metal2 above the sections.
+- Above the rails, the decoupling of vtune and vbody: four positions of 30 um each, a
+  cap_mim_m3_2 stacked over a cap_mim_m3_1 at every position, the net on metal4 between vss
+  plates on metal3 and metal5. Stacking halves the area of the largest block.
+- Under the bank, the bias side: the tail's switches under the bank's inputs, the three slices
+  under them in one p-tap ring, the trim string and the mirror, and the cascode divider's two
+  bodies at the bottom. The cascode sits at the right in its deep n-well, with its gate MIM
+  under it. A metal3 trunk at each side carries vdd and source between the two halves.
+
+Every deep n-well (M1, the cascode and the three sections) lies inside its own closed p-tap
+ring on vss, and `make rings` runs the project's ring check on the core's GDS as on the
+varactors (5 deep n-well pieces, enclosure margin 0.950 um). Every port is labelled on metal in
+the top cell, and the bank's drains carry plain labels (xbank_d0 to xbank_d2) that name them for
+the extraction.
+
+Gate stopper
+~~~~~~~~~~~~
+
+The first extraction of the layout oscillated near 4 GHz at code 0 on Magic's c netlist:
+the die's vdd, with some 460 fF of wire and well capacitance on it, resonates with the vdd and
+vss bond wires, and M1 keeps it going. The trapezoidal rule at the benches' 100 ps step showed it
+as point-to-point ringing that moved the zero crossings by about 1000 ppm between window halves,
+and a run at 10 ps showed 0.6 V of 4 GHz on vdd (scratch runs at no commit). Without the wire
+capacitance on vdd, or with a resistor in series with M1's gate, the core was quiet. In those
+scratch runs a gate resistor of 50 Ohm left a decaying ring and 100 Ohm none. The core now
+carries res_xhigh_po_5p73 of L 0.62 um (about 250 Ohm) from tank to M1's gate in both views.
+With M1's gate capacitance near 0.15 pF, its loss at 200 MHz is that of about 80 kOhm across the
+tank, against the tank's 3 kOhm.
+
+Trim string
+~~~~~~~~~~~
+
+ngspice evaluates every res_xhigh_po body as an expression at each step, so the core's own trim
+string draws each segment (the two fixed units at its top, the 4, 2 and 1 unit bits and the five
+fixed units at its bottom) as one body, in both views: trim(joined=True). A joined body would
+lose the kit's head resistance (188.2 / (weff + 1.41) Ohm at each end, 3.6 percent of a 2.5 um
+unit), so its length adds that back (fringetank.primitives.trim.joined_length): 5.035, 10.1,
+5.035, 2.5 and 12.63 um. tests/test_trim_joined.py holds a 10.1 um body to four 2.5 um units in
+ngspice at tt, within 0.1 percent. The top fixed unit that sat between vdd and the string is the
+upper half of the first body, and the string's end a is on vdd. The primitive's three sets, and
+so the trim bench's rows, still draw every unit.
+
+Extraction
+----------
+
+signoff/vco.toml signs off the core on the project's own extraction (`extracted =
+"build/pex/vco_core.spice"`), which `make pex` writes: fringetank.extraction has Magic
+extract the core's GDS flat in one session, once with capacitance (the c netlist) and once
+with its resistance on every net as well (the rc netlist), and then reduces them.
+
+- Parallel fingers of a kit device are one instance with m and mult equal, since the kit
+  scales mismatch by mult.
+- Each series chain of res_xhigh_po_0p35 units with no tap is one body of the summed length,
+  as the schematic has it, and the unit on each bank drain stays a body of its own. Only that
+  model is joined, because a joined body loses the head resistance of its inner ends, a large
+  share of a short 1.41 um unit (the trim string's segments are single bodies in both views
+  instead).
+- The wire capacitance is kept. A capacitance on a chain's inner node goes to the chain's ends.
+- The wire resistance of the tank, the bank's three drains and vss is reduced onto the
+  terminals of each net's devices and its port by Kron reduction, and each subnode's
+  capacitance goes to those terminals by its DC weights. On vss only the bank's switches keep
+  nodes of their own, and every other terminal joins the port's node, so vss keeps the bank's
+  return to the port as placed. A resistor that carries under 0.1 percent of the current
+  between its own ends is dropped. The netlist holds 66 resistors in all.
+- Device sizes come from the c netlist by device name and nodes from the rc one, because
+  Magic 8.3's rc netlist leaves out the diffusion area that its c netlist lumps onto one
+  device of each net. Taken from the rc netlist, the varactors lost their source junctions and
+  code 0's carrier read 0.19 percent high against Magic's c netlist.
+
+`make compare` holds the result to Magic's own extraction of the whole core, on the osc bench's
+deck at tt and 100 nH, codes 0 and 7 at 0.3 V of tune. The references are Magic's c netlist with
+every finger and unit apart, and Magic's rc netlist with the full resistance of the kept nets,
+in which the mesh nodes whose time constant is under 1 ps are eliminated by a star-mesh
+transform (exact at DC, an error of the order of 2 pi f tau, 0.1 percent at 200 MHz) so that it
+runs in minutes. All three runs use Gear integration, because the trapezoidal rule at the
+benches' 100 ps step rings at the bond wires' GHz modes on a netlist with no wire resistance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tt, 100 nH, 0.3 V
+     - project's netlist
+     - Magic c
+     - Magic rc
+     - limit
+   * - code 0 carrier (MHz)
+     - 216.078
+     - 216.060 (+0.008 %)
+     -
+     - 0.1 % of Magic c
+   * - code 7 carrier (MHz)
+     - 159.218
+     - 159.186 (+0.020 %)
+     -
+     - 0.1 % of Magic c
+   * - code 0 swing (Vpp)
+     - 1.1466
+     -
+     - 1.1532 (-0.57 %)
+     - 2 % of Magic rc
+   * - code 7 swing (Vpp)
+     - 1.2091
+     -
+     - 1.2048 (+0.35 %)
+     - 2 % of Magic rc
+   * - wire capacitance on the drains of bits 0, 1, 2 (fF)
+     - 71.39, 137.91, 270.23
+     - 71.39, 137.91, 270.23
+     -
+     - 3 fF of Magic c
+
+One osc deck (tt, 100 nH, four runs of 0.35 us at a 100 ps step limit) took, with
+`taskset -c 0,1 signoff sim signoff/vco.toml osc --corner tt --at l_tol=0.0` and the same on the
+schematic (`--schematic`) and on Magic's c netlist (a scratch copy of the configuration whose
+extracted netlist was build/pex/vco_core.reference_c.spice):
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - MOS and resistor bodies
+     - wire resistors
+     - wall time (s)
+     - s per simulated us
+   * - schematic
+     - 32 and 29
+     - 0
+     - 15.5
+     - 11.1
+   * - project's extraction
+     - 32 and 29
+     - 66
+     - 19.2
+     - 13.7
+   * - Magic's c extraction
+     - 344 and 89
+     - 0
+     - 75.6
+     - 54.0
+
+The project's netlist runs at 1.24 times the schematic's rate. The 66 wire resistors and the
+wire capacitance make the difference; the devices are the same.

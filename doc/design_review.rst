@@ -2,11 +2,11 @@ Design review findings
 ======================
 
 The plan's review (Design review of the architecture, ../shared/design-review.md) now holds
-twenty findings. The table below keeps the nine of its section Findings, from the first reading
+twenty-six findings. The table below keeps the nine of its section Findings, from the first reading
 before any design work, with the failing case, the fix, and the test or run that covers each
 one. Findings 10 to 12 (section Later findings) are the three cases of the second review
-below. Findings 13 to 19 come with the section study (step 5 of the order of work), and
-finding 20 with the core (step 6). Where a part is not built yet, the last column names the
+below. Findings 13 to 19 come with the section study (step 5 of the order of work),
+finding 20 with the core (step 6), and findings 21 to 26 with the core's layout (step 7). Where a part is not built yet, the last column names the
 step that adds it, and the matching row stays on signoff/pending until then.
 
 .. list-table::
@@ -246,6 +246,75 @@ the extracted varactor_medium.
        varactor takes 0.564 pF with 32 fingers, 38 MOS devices with the end dummies, 764 um2 of
        coupling and fixed MIM and 13.4 pF of decoupling on each of vtune and vbody (13215 um2
        for both). The area stretch row is pending with the core's layout.
+
+Findings 21 to 26
+-----------------
+
+Findings 21 to 26 came with the plan's section on the core's layout and extraction (step 7).
+Their figures come from the runs named in each row; doc/core.rst gives the layout and the
+extraction in full.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 21
+     - A comparison with the bank extracted alone holds no resistance between the bank and the
+       ports, so it cannot see the core's own return, which costs code 7 about 6 percent of
+       its swing an ohm.
+     - High
+     - The reference is Magic's extraction of the whole core as placed: carriers against its c
+       netlist, swings against its rc netlist on every net that the project's reduction keeps
+       (tank, vss and the bank's three drains), solved with KLU.
+     - ``make compare`` (fringetank/analysis/compare.py, tests/test_compare.py), which
+       ``make test`` runs. At tt and 100 nH, 0.3 V of tune, the project's netlist read code 0
+       at 216.078 MHz against Magic's c netlist's 216.060 MHz (+0.008 percent) and code 7 at
+       159.218 against 159.186 MHz (+0.020 percent), and swung 1.1466 against 1.1532 Vpp
+       (-0.57 percent) and 1.2091 against 1.2048 Vpp (+0.35 percent) against the rc netlist.
+   * - 22
+     - Joining each bank pull-up chain whole puts half its substrate capacitance on the drain
+       and lowers code 0's carrier by 0.13 percent.
+     - High
+     - The unit next to each bank drain stays a body of its own in both views (``APART`` in the
+       Makefile for the extraction), and the comparison holds each drain's wire capacitance to
+       Magic's within 3 fF.
+     - The comparison: the drains hold 71.39, 137.91 and 270.23 fF in both netlists. With the
+       drain units joined too, code 0 read 215.591 MHz against 216.092 MHz (-0.23 percent,
+       scratch runs of the comparison deck).
+   * - 23
+     - The CI budget has no margin once the extracted core, the faults and the new benches are
+       counted.
+     - High
+     - Fewer resistor bodies in both views: the core's trim string draws each segment as one
+       body (14 bodies with the top resistor became 5), and the project's extraction merges
+       fingers and joins the 0.35 um chains as the schematic does.
+     - The README's budget table and CI's wall time on two cores.
+   * - 24
+     - A bank drain routed to the bias side adds about 8 fF of wire a 100 um to code 0.
+     - Medium
+     - The bank stays whole on the tank side, its pull-ups, dividers and MIMs included, and its
+       drains never leave it.
+     - The layout (fringetank/core_layout.py places the bank as its generator draws it) and
+       band_high on the extracted core.
+   * - 25
+     - A merged device written with m alone keeps the mismatch of one finger.
+     - Medium
+     - Every merged kit MOS carries mult equal to m.
+     - tests/test_extraction.py (merged fingers are written with m=N mult=N). The spread
+       bench's sigma on the extracted core is held in the next step.
+   * - 26
+     - The carrier table of the schematic gives a realised Q under 31 once the benches run on
+       the layout.
+     - Low
+     - The carrier table is rebuilt from the extracted core's tuning runs in the same landing.
+     - ``fringetank.analysis.carriers --check`` in ``make test``. The extracted core's carriers
+       sit 3.85 to 4.11 percent under the schematic's at code 0 and 1.62 to 1.93 percent at
+       code 7.
 
 Cases held on the core's schematic
 ----------------------------------

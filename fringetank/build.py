@@ -7,6 +7,7 @@ from pathlib import Path
 
 from fringetank import library
 from fringetank.core import vco_core
+from fringetank.core_layout import vco_core_layout
 from fringetank.tech import sky130
 from fringetank.writers import magic, xschem
 
@@ -99,7 +100,8 @@ def main(argv=None):
         if args.commit:
             write_xschem(core, cells_dir)
         netlist(core.name, cells_dir, build / "spice", build / "log")
-        print(f"{core.name}: schematic and netlist written, no layout yet", flush=True)
+        layout(vco_core_layout(core.name), build)
+        print(f"{core.name}: layout, schematic and netlist written", flush=True)
     bench_decks(cells_dir, build)
     return 0
 

@@ -88,6 +88,7 @@ class Cell:
     instances: list = field(default_factory=list)
     params: dict = field(default_factory=dict)
     joined: list = field(default_factory=list)  # (model, nets whose unit stays apart) for join_series
+    names: list = field(default_factory=list)  # plain labels that name inner nets for extraction
 
     def add(self, layer, x0, y0, x1, y1):
         self.rects.append(Rect(layer, x0, y0, x1, y1))
@@ -99,6 +100,12 @@ class Cell:
         if net not in self.ports:
             raise ValueError(f"label {net} in {self.name} is not a port")
         self.labels.append(Label(net, layer, x0, y0, x1, y1))
+
+    def name_net(self, net, layer, x0, y0, x1, y1):
+        """Name an inner net with a plain label, which is no port."""
+        if net in self.ports:
+            raise ValueError(f"{net} in {self.name} is a port; label it as one")
+        self.names.append(Label(net, layer, x0, y0, x1, y1))
 
     def place(self, cell, name, dx, dy, nets):
         """Place another cell; its ports join the nets given, its other nets stay local."""

@@ -13,6 +13,9 @@ PORTS = ["vdd", "vss", "tank", "source", "vtune", "vref", "vbody",
 PARAMETERS = {
     # M1 and the cascode, nfet_01v8 fingers, each in its own deep n-well with its body on its source
     "m1_w": 5.0, "m1_l": 0.15, "m1_fingers": 20,
+    # res_xhigh_po_5p73 in series with M1's gate, about 250 Ohm: it damps the oscillation of the
+    # die supply's bond wire with the well and wire capacitance on vdd near 4 GHz
+    "gate_stopper_l": 0.62,
     "cascode_w": 5.0, "cascode_l": 0.15, "cascode_fingers": 4,
     "cascode_divider": (3, 5),  # res_xhigh_po_0p35 units of L 35 um, vdd to the gate to vss
 
@@ -20,8 +23,9 @@ PARAMETERS = {
     "mirror_w": 6.0, "mirror_l": 5.0, "tail_ratio": 8,
     "slices": (1, 1, 2),  # mirror units (four fingers each) that bank[0], bank[1] and bank[2] add
     "slice_switch_fingers": 2,
-    "trim_l": 2.5, "trim_switch_fingers": 8,
-    "top_resistor_l": 2.5,  # res_xhigh_po_1p41 between vdd and the trim string
+    # the core's trim string draws each segment as one body; its top segment is the fixed unit between
+    # vdd and the string joined with the string's own top unit
+    "trim_l": 2.5, "trim_switch_fingers": 8, "trim_top_units": 2,
 
     # coarse bank
     "bank_unit": 18.5, "bank_switch_fingers": 24,
@@ -37,7 +41,8 @@ PARAMETERS = {
     "bias_lengths": (0.97, 1.315, 2.74),
     "ladder_units": 16,  # from vss to vref, 50 mV a unit at the 0.8 V reference
     "ladder_unit_l": 0.7,  # um of res_xhigh_po_1p41 for each ladder unit (about 1 kOhm)
-    "decoupling_unit": 30.0, "decoupling_units": 8,  # MIM units on each of vtune and vbody
+    # MIM units on each of vtune and vbody, half of them cap_mim_m3_2 stacked over the other half
+    "decoupling_unit": 30.0, "decoupling_units": 8,
 }
 
 
@@ -84,13 +89,14 @@ def vco_core(name="vco_core", **changes):
     p = dict(PARAMETERS, **changes)
     cell = Cell(name, ports=list(PORTS), params=p)
 
-    # M1
-    cell.devices.append(nfet("M1", "vdd", "tank", "source", "source", p["m1_w"], p["m1_l"], p["m1_fingers"]))
+    # M1 behind its gate stopper
+    cell.devices.append(resistor("RGATE", "res_xhigh_po_5p73", "tank", "gate", "vss", p["gate_stopper_l"]))
+    cell.devices.append(nfet("M1", "vdd", "gate", "source", "source", p["m1_w"], p["m1_l"], p["m1_fingers"]))
 
     # REFERENCE
-    cell.devices.append(resistor("RTOP", "res_xhigh_po_1p41", "vdd", "ra", "vdd", p["top_resistor_l"]))
-    string = trim(f"{name}_trim", l=p["trim_l"], switch_nf=p["trim_switch_fingers"])
-    cell.place(string, "xtrim", 0, 0, {"a": "ra", "b": "iref", "vdd": "vdd",
+    string = trim(f"{name}_trim", l=p["trim_l"], switch_nf=p["trim_switch_fingers"], top=p["trim_top_units"],
+                  joined=True)
+    cell.place(string, "xtrim", 0, 0, {"a": "vdd", "b": "iref", "vdd": "vdd",
                                        **{f"trim[{bit}]": f"trim[{bit}]" for bit in range(3)}})
 
     # TAIL
@@ -135,8 +141,13 @@ def vco_core(name="vco_core", **changes):
         cell.devices.append(resistor(f"RBIAS{index}", "res_xhigh_po_0p35", ladder[tap], channel, "vss", bias))
 
     # DECOUPLING
+    if p["decoupling_units"] % 2:
+        raise ValueError(f"{p['decoupling_units']} decoupling units do not stack in pairs")
     for net in ("vtune", "vbody"):
-        cell.devices.append(mim(f"CDEC_{net.upper()}", net, "vss", p["decoupling_unit"], p["decoupling_units"]))
+        side, units = p["decoupling_unit"], p["decoupling_units"] // 2
+        cell.devices.append(mim(f"CDEC_{net.upper()}", net, "vss", side, units))
+        cell.devices.append(Device(f"CDEC2_{net.upper()}", "cap_mim_m3_2", {"c0": "vss", "c1": net},
+                                   {"W": side, "L": side, "MF": units}))
 
     # The schematic joins each chain of res_xhigh_po_0p35 units (the cascode divider, the bank's
     # pull-ups and the lower legs of its gate dividers) into one device, and keeps apart the unit on

@@ -157,7 +157,8 @@ def core_devices():
 def test_core_resistor_counts(core_devices):
     joined, _ = core_devices
     assert len(resistors(joined, MODEL)) == 21
-    assert len(resistors(joined, OTHER)) == 16
+    # the trim string's five segment bodies and the ladder's two
+    assert len(resistors(joined, OTHER)) == 7
 
 
 def test_core_keeps_the_summed_length(core_devices):

@@ -8,6 +8,7 @@ import numpy
 import pytest
 
 from conftest import printed, raw_bytes
+from fringetank.analysis import tuning
 from fringetank.analysis.steps import TableError
 from fringetank.analysis.tuning import (MID, STEPS, TUNES, Point, figures, gain, label, main, measure, overlap,
                                         ratios, segments)
@@ -348,8 +349,9 @@ def main_curve(code):
 
 
 def main_run(code):
-    # the bench's own settling: 250 ns to the first window, 120 ns after each later step
-    return run([320e-9] + [190e-9] * (len(TUNES) - 1), main_curve(code))
+    # the bench's own schedule and settling
+    hold = tuning.HOLDS[code]
+    return run([tuning.START + hold] + [tuning.SETTLE_TAUS * tuning.TAU + hold] * (len(TUNES) - 1), main_curve(code))
 
 
 @pytest.fixture(scope="module")

@@ -63,18 +63,67 @@ def test_code_block_sets_its_bank_bits(deck, code):
     assert block.index("reset") < block.index("alter @v.x2.vvtune") < block.index("save ") < block.index("tran ")
 
 
+def lowest_period(code):
+    table = [value for (corner, l_tol, entry), value in read_table().items() if entry == code]
+    return 1 / (min(table) * (1 - SPREAD))
+
+
+def short_holds(pairs, stop, period):
+    """(level, held, needed) of each stretch too short for its settling and window."""
+    short = []
+    for number, (level, start, end) in enumerate(holds(pairs, stop)):
+        settle = tuning.START if number == 0 else tuning.SETTLE_TAUS * tuning.TAU
+        needed = settle + (tuning.WINDOW_CYCLES + SPARE_CYCLES) * period
+        if end - start < needed:
+            short.append((level, end - start, needed))
+    return short
+
+
 @pytest.mark.parametrize("code", tuning.CODES)
 def test_steps_hold_for_settling_and_window(deck, code):
     pairs, stop, step = schedule(deck[code])
-    table = [value for (corner, l_tol, entry), value in read_table().items() if entry == code]
-    period = 1 / (min(table) * (1 - SPREAD))
-    stretches = holds(pairs, stop)
-    assert [level for level, _, _ in stretches] == list(tuning.TUNES)
-    for number, (level, start, end) in enumerate(stretches):
-        settle = tuning.START if number == 0 else tuning.SETTLE_TAUS * tuning.TAU
-        needed = settle + (tuning.WINDOW_CYCLES + SPARE_CYCLES) * period
-        assert end - start >= needed, f"code {code} at {level} V holds {end - start:.3g} s, {needed:.3g} s needed"
+    assert [level for level, _, _ in holds(pairs, stop)] == list(tuning.TUNES)
+    assert short_holds(pairs, stop, lowest_period(code)) == []
     assert pairs[0] == (0.0, tuning.TUNES[0])
+
+
+@pytest.mark.parametrize("code", tuning.CODES)
+def test_deck_follows_the_schedule(deck, code):
+    for line in tuning.control(code):
+        assert deck[code].count(line + "\n") == 1, f"code {code} has no line {line!r}"
+
+
+@pytest.mark.parametrize("code", tuning.CODES)
+def test_schedule_holds(code):
+    corners, stop = tuning.schedule(code)
+    stretches = holds(corners, stop)
+    assert [level for level, _, _ in stretches] == list(tuning.TUNES)
+    lengths = [end - start for _, start, end in stretches]
+    assert lengths[0] == pytest.approx(tuning.START + tuning.HOLDS[code], abs=1e-15)
+    for length in lengths[1:]:
+        assert length == pytest.approx(tuning.SETTLE_TAUS * tuning.TAU + tuning.HOLDS[code], abs=1e-15)
+    ramps = [(start, end) for (_, _, start), (_, end, _) in zip(stretches, stretches[1:])]
+    assert all(end - start == pytest.approx(tuning.RAMP, abs=1e-15) for start, end in ramps)
+
+
+@pytest.mark.parametrize("shortfall, short", [(-1e-12, False), (1e-12, True)], ids=["just enough", "just short"])
+def test_step_just_short_of_its_window_found(shortfall, short):
+    period = 1 / 200e6
+    settle = tuning.SETTLE_TAUS * tuning.TAU
+    needed = settle + (tuning.WINDOW_CYCLES + SPARE_CYCLES) * period
+    first = tuning.START + (tuning.WINDOW_CYCLES + SPARE_CYCLES) * period
+    pairs = [(0.0, 0.3), (first, 0.3), (first + 1e-9, 0.5)]
+    stop = first + 1e-9 + needed - shortfall
+    found = short_holds(pairs, stop, period)
+    assert bool(found) == short
+    if short:
+        assert found[0][0] == 0.5
+
+
+@pytest.mark.parametrize("code", [-1, 8, 1.5, "3"])
+def test_schedule_of_no_code_refused(code):
+    with pytest.raises(ValueError, match="no bank code"):
+        tuning.schedule(code)
 
 
 @pytest.mark.parametrize("code", tuning.CODES)

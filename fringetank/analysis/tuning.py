@@ -32,10 +32,15 @@ MIN_HOLD = 10e-9  # s a stretch must hold to count as a step, so that a ramp sam
 R_SOURCE = 200.0  # ohm, the largest source resistance on vtune (r_source in the decks)
 C_VTUNE = PARAMETERS["decoupling_units"] * MIM_F_PER_UM2 * (PARAMETERS["decoupling_unit"] + MIM_GROWTH) ** 2
 TAU = max(SETTLE_TARGET, R_SOURCE * C_VTUNE)  # the varactor's bias network (the study's 10 ns) or vtune
-SETTLE_TAUS = 10  # a step settles for this many TAU before its window
+SETTLE_TAUS = 7  # a step settles for this many TAU before its window
 START = 250e-9  # s from the kick to the first window: the oscillation grows to its amplitude first
 WINDOW_CYCLES = 8
 RUN_NAME = "tuning_c{code}"
+
+# TUNE SCHEDULE
+RAMP = 1e-9  # s from one tune level to the next
+HOLDS = (50e-9, 55e-9, 55e-9, 60e-9, 60e-9, 65e-9, 65e-9, 70e-9)  # s after settling, by code
+STEP_LIMIT = "100p"  # tran step limit, as the deck writes it
 
 
 def label(tune):
@@ -53,6 +58,30 @@ class Point:
     swing_vpp: float
     supply_ma: float
     window: tuple  # start and end of the window, s
+
+
+def schedule(code):
+    """Corners of the tune source's PWL and the run's stop time, s, for one code.
+
+    Each hold after settling covers 10 cycles of the code's lowest carrier in the carrier table,
+    less 2 %, rounded up to 5 ns: the 8-cycle window, the cycle to its first crossing and one spare.
+    """
+    if isinstance(code, bool) or code not in CODES:
+        raise ValueError(f"no bank code {code!r}, the codes are 0 to 7")
+    hold = HOLDS[code]
+    corners = [(0.0, TUNES[0])]
+    end = START + hold
+    for previous, tune in zip(TUNES, TUNES[1:]):
+        corners += [(end, previous), (end + RAMP, tune)]
+        end += RAMP + SETTLE_TAUS * TAU + hold
+    return corners, end
+
+
+def control(code):
+    """The PWL and tran lines of one code's run, as the tuning deck writes them."""
+    corners, stop = schedule(code)
+    text = " ".join(f"{round(time * 1e9)}e-9 {tune:.1f}" for time, tune in corners)
+    return f"alter @v.x2.vvtune[pwl] = [ {text} ]", f"tran {STEP_LIMIT} {round(stop * 1e9)}n 0 {STEP_LIMIT}"
 
 
 def segments(time, source, tunes=TUNES, tolerance=LEVEL_TOLERANCE, hold=MIN_HOLD):

@@ -35,24 +35,46 @@ def check_trim(w, l, top, bottom, switch_w, switch_l, switch_nf, ring):
         raise ParameterError("l", f"a unit of length {l} um leaves no resistor body between its heads")
 
 
+def joined_length(w, l, count):
+    """Length in um of one res_xhigh_po body with the kit's resistance of count units of length l.
+
+    The kit's model gives a body rsheet (leff - 0.0592) / weff and a head of 188.2 / (weff + 1.41)
+    at each end (sky130_fd_pr__res_xhigh_po.model.spice), so a joined body adds back the heads of
+    its inner ends as length.
+    """
+    weff = w - 0.056
+    heads = 2 * 188.2 / (weff + 1.41) * weff / 2000.0
+    length = 0.0592 + count * (l - 0.0592) + (count - 1) * heads
+    return round(round(length / 0.005) * 0.005, 3)
+
+
 def trim(name, w=1.41, l=2.5, top=1, bottom=5, switch_w=5.0, switch_l=0.15, switch_nf=8, ring=0.41,
-         kit="sky130A"):
+         joined=False, kit="sky130A"):
     """Reference trim string: res_xhigh_po units from a down to b, 3 binary bits with pfet bypasses.
 
     From a: top fixed units, then the 4, 2 and 1 unit bits, then the bottom fixed units.
     A low trim bit turns its pfet on and bypasses its segment. Every unit and switch sits in
-    one n-well on vdd.
+    one n-well on vdd. Joined, each segment is one body of the units' resistance, which ngspice
+    evaluates once instead of once a unit.
     """
     check_trim(w, l, top, bottom, switch_w, switch_l, switch_nf, ring)
-    width, body, head = nm(w), nm(l) - LENGTH_OFFSET, RULES["xpc_length"].nm
-    height = 2 * head + body
-    units = top + sum(BITS) + bottom
+    width, head = nm(w), RULES["xpc_length"].nm
     cell = Cell(name, ports=["a", "b", "trim[0]", "trim[1]", "trim[2]", "vdd"],
                 params={"w": w, "l": l, "top": top, "bottom": bottom, "switch_w": switch_w,
-                        "switch_l": switch_l, "switch_nf": switch_nf, "ring": ring})
+                        "switch_l": switch_l, "switch_nf": switch_nf, "ring": ring, "joined": joined})
 
-    # NODES ALONG THE STRING
-    taps = {top: "n3", top + 4: "n2", top + 6: "n1", top + 7: "n0"}
+    # NODES ALONG THE STRING, a body between each pair
+    if joined:
+        counts = [top, 4, 2, 1, bottom]
+        lengths = [joined_length(w, l, count) for count in counts]
+        taps = {1: "n3", 2: "n2", 3: "n1", 4: "n0"}
+    else:
+        lengths = [l] * (top + sum(BITS) + bottom)
+        taps = {top: "n3", top + 4: "n2", top + 6: "n1", top + 7: "n0"}
+    units = len(lengths)
+    bodies = [nm(length) - LENGTH_OFFSET for length in lengths]
+    height = 2 * head + max(bodies)
+    position = {net: index for index, net in taps.items()}
     nodes = ["a"] + [taps.get(index, f"r{index}") for index in range(1, units)] + ["b"]
 
     # ROW OF UNITS, WIDENED AT THE TAPS
@@ -81,20 +103,29 @@ def trim(name, w=1.41, l=2.5, top=1, bottom=5, switch_w=5.0, switch_l=0.15, swit
     over = RULES["m1_over_mcon_one_way"].nm
     for index, left in enumerate(lefts):
         right = left + width
+        body = bodies[index]
         poly_unit(cell, left, width, body, 200, over)
         cell.devices.append(Device(f"R{index + 1}", WIDTHS[w], {"P": nodes[index], "M": nodes[index + 1],
-                                                                "B": "vdd"}, {"L": l, "mult": 1}))
+                                                                "B": "vdd"}, {"L": lengths[index], "mult": 1}))
         if index + 1 < units:
             y0 = head + body if index % 2 == 0 else 0
-            cell.add("m1", right - 200 + over, y0 + 200 - over, lefts[index + 1] + 200, y0 + head - 200 + over)
+            y1 = head + bodies[index + 1] if index % 2 == 0 else 0
+            if y0 == y1:
+                cell.add("m1", right - 200 + over, y0 + 200 - over, lefts[index + 1] + 200, y0 + head - 200 + over)
+            else:
+                # heads at two heights: each runs to the tap strap between them
+                strap = tap_x[index + 1]
+                cell.add("m1", right - 200 + over, y0 + 200 - over, strap + STRAP, y0 + head - 200 + over)
+                cell.add("m1", strap, y1 + 200 - over, lefts[index + 1] + 200, y1 + head - 200 + over)
     first, last = lefts[0], lefts[-1]
-    ends = {"a": (first, 0), "b": (last, head + body if units % 2 else 0)}
+    ends = {"a": (first, 0), "b": (last, head + bodies[-1] if units % 2 else 0)}
     for port, (left, y0) in ends.items():
         cell.label(port, "m1", left + 200, y0 + 200, left + width - 200, y0 + head - 200)
 
     # SWITCH ROWS ABOVE THE STRING
     row_y = height + ROWS_ABOVE - template.bbox()[1]
-    order = [(2, top, top + 4), (1, top + 4, top + 6), (0, top + 6, top + 7)]
+    order = [(2, position["n3"], position["n2"]), (1, position["n2"], position["n1"]),
+             (0, position["n1"], position["n0"])]
     strap_top = {}
     for bit, high, low in order:
         row = device_row(f"{name}_switch{bit}", "pfet_01v8", switch_w, switch_l,
@@ -125,7 +156,7 @@ def trim(name, w=1.41, l=2.5, top=1, bottom=5, switch_w=5.0, switch_l=0.15, swit
     # TAP STRAPS
     for index, strap in tap_x.items():
         at_top = (index - 1) % 2 == 0
-        y0 = head + body + 200 - over if at_top else 200 - over
+        y0 = head + min(bodies[index - 1:index + 1]) + 200 - over if at_top else 200 - over
         cell.add("m1", strap, y0, strap + STRAP, strap_top[index])
 
     # N-WELL AND N-TAP RING

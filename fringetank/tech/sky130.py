@@ -111,7 +111,7 @@ LAYERS = {
     "poly", "pc",
     "li", "mcon", "m1",
     "xres", "xpc", "via1", "m2",
-    "via2", "m3", "via3", "m4", "mimcap", "mimcc",
+    "via2", "m3", "via3", "m4", "mimcap", "mimcc", "via4", "m5", "mimcap2", "mim2cc",
 }
 
 # MODEL LIMITS

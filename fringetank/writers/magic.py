@@ -7,7 +7,7 @@ ORDER = [
     "poly", "xres",
     "ndc", "pdc", "psc", "nsc", "pc", "xpc",
     "li", "mcon", "m1", "via1", "m2",
-    "m3", "via2", "m4", "via3", "mimcap", "mimcc",
+    "m3", "via2", "m4", "via3", "mimcap", "mimcc", "m5", "via4", "mimcap2", "mim2cc",
 ]
 
 
@@ -54,6 +54,11 @@ def script(cell, mag_dir, gds_dir):
             lines.append(f"port make {index}")
             lines.append("port use signal")
             lines.append("port class inout")
+    if cell.names:
+        lines += ["", "# INNER NET NAMES"]
+    for label in cell.names:
+        lines.append(box(label.x0, label.y0, label.x1, label.y1))
+        lines.append(f"label {{{label.net}}} FreeSans 0.1um 0 0 0 c {label.layer}")
     lines += [
         "",
         f"gds write {gds_dir}/{cell.name}.gds",

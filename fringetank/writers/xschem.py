@@ -7,7 +7,9 @@ SYMBOLS = {
     "res_xhigh_po": ("sky130_fd_pr/res_xhigh_po.sym", {"P": (0, -30), "M": (0, 30), "B": (-20, 0)}),
     "res_xhigh_po_0p35": ("sky130_fd_pr/res_xhigh_po_0p35.sym", {"P": (0, -30), "M": (0, 30), "B": (-20, 0)}),
     "res_xhigh_po_1p41": ("sky130_fd_pr/res_xhigh_po_1p41.sym", {"P": (0, -30), "M": (0, 30), "B": (-20, 0)}),
+    "res_xhigh_po_5p73": ("sky130_fd_pr/res_xhigh_po_5p73.sym", {"P": (0, -30), "M": (0, 30), "B": (-20, 0)}),
     "cap_mim_m3_1": ("sky130_fd_pr/cap_mim_m3_1.sym", {"c0": (0, -30), "c1": (0, 30)}),
+    "cap_mim_m3_2": ("sky130_fd_pr/cap_mim_m3_2.sym", {"c0": (0, -30), "c1": (0, 30)}),
 }
 SPACING = 200
 PIN_PITCH = 40

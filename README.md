@@ -132,8 +132,10 @@ gate on tank, a cascode to a 1 to 8 mirror tail with slices of 1, 1 and 2 mirror
 bank[0] to bank[2] switch in, the trim string below one fixed unit as the reference, the coarse
 bank on tank, and the three varactor sections of doc/varactor_sections.rst with their ladder and
 decoupling. Its schematic and symbol (cells/vco_core.sch and .sym) are generated and committed,
-and signoff/vco.toml holds them equal to a fresh build. It has no layout yet. doc/core.rst
-lists the parameters. The varactor sections (ladder taps, fingers, MIM sides and bias lengths)
+and signoff/vco.toml holds them equal to a fresh build. fringetank/core_layout.py draws its
+layout from the same primitives and parameters, and `make pex` extracts it into the netlist that
+signoff/vco.toml signs off (doc/core.rst, Layout and Extraction). doc/core.rst lists the
+parameters. The varactor sections (ladder taps, fingers, MIM sides and bias lengths)
 are the core's own parameters; the section study's result (fringetank/analysis/sections.py,
 CHOSEN) is held equal to them in tests/test_core.py. Imports run one way: the analysis
 modules, the carrier table's writer among them (fringetank/analysis/carriers.py), read the

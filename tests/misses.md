@@ -31,6 +31,16 @@ Test cases that fail and are kept, and known gaps that have no case yet. None of
   (95, 100 and 105 nH; the swing row asks at least 0.4) and starts in 1.45, 1.44 and 1.43 us
   (the startup row allows 10). Neither row would fail, so neither fault would be caught.
   doc/core.rst gives the full-width figures beside them.
+- tests/test_extraction.py::test_capbank_c_reduction_within_one_percent_of_magic_capacitance
+  (strict xfail). The project's reduction of capbank_medium writes 738.12 fF of Magic's
+  747.02 fF (1.19 percent short of the 1 percent asked). The missing 8.90 fF has both ends on
+  one node once the chains are joined (5.7 fF of the gate dividers' inner capacitance to vss,
+  whose chains end on vss, and 3.2 fF of inner couplings to the chain's own ends), so it has no
+  electrical effect; written plus shorted equals Magic's total, which a passing test holds.
+- tests/faults/quarter_width.patch cuts m1_fingers to 5, and the core's layout draws M1 as an
+  isolated row that needs an even finger count, so the patch no longer builds the layout. It
+  is not applied by any test yet; the quarter-width [[fault]] entries (issue 26) need a patch
+  that cuts M1's width in the core's parameters for both views.
 - tests/cases/nwell_ring_side.patch, run once and not in the suite. It removes the right-hand
   side of the n-well ring over the deep n-well's edge in varactor_medium, which joins the
   isolated p-well to the substrate. On a clone of 916576b with the patch applied,
@@ -117,9 +127,11 @@ The section study (fringetank/analysis/sections.py) and the prediction post scri
 The core's osc bench and its post script (benches/osc.sch, fringetank/analysis/osc.py) leave
 these out:
 
-- signoff simulates the schematic netlist of vco_core (build/spice, the LVS netlist), which
-  xschem writes without diffusion areas, so the drain and source junctions of every MOS are
-  missing from the osc runs until the layout is extracted; the carriers are higher for it;
+- the benches run the project's extraction of the core, whose vss keeps wire resistance only
+  between the bank's switches and the vss port: every other device's vss terminal sits on the
+  port's node, so the return of the varactors' decoupling and of the bias side carries no
+  resistance. The comparison holds the result to Magic's rc extraction at tt, codes 0 and 7 at
+  0.3 V of tune only;
 - stress and forward bias are judged on MOS devices only: the MIMs and res_xhigh_po units,
   and the deep n-well junctions that only a layout has, are not;
 - the saved window is trusted to be the window: the script takes the whole raw file;
@@ -157,8 +169,28 @@ res_xhigh_po_0p35 units of L 35 um (the bank's pull-ups and the lower legs of it
 dividers, and the cascode divider) into one device of the summed length, and keeps apart the
 unit on each bank drain. The joined device has one pair of heads where the chain has one a
 unit (0.09 percent of the chain's resistance) and half the chain's substrate capacitance at
-each end. No LVS has judged it yet, because the core has no layout; signoff's LVS merges
-series resistors before it compares them.
+each end. signoff's LVS merges series resistors before it compares them, and matches the
+layout, which draws the bank's units and the cascode divider as two straight bodies.
+
+The core's layout and the project's extraction (fringetank/core_layout.py,
+fringetank/extraction.py, fringetank/analysis/compare.py) have these gaps:
+
+- no check looks for an oscillation away from the carrier: the 4 GHz supply mode that the
+  gate stopper ends (doc/core.rst) showed only as unsettled windows, and a mode that left the
+  zero crossings alone would pass;
+- the comparison's transients use Gear integration and the benches the trapezoidal rule; on
+  Magic's c netlist, which has no wire resistance, the trapezoidal rule rings at the bond wires'
+  GHz modes at a 100 ps step and moved code 0's carrier by about 0.2 percent (scratch run);
+- the rc reference is Magic's rc netlist on the kept nets with every mesh node whose time
+  constant is under 1 ps eliminated by a star-mesh transform (16,502 removed and 6415 left);
+  the full mesh took over 14 minutes for one run and was not run to the end;
+- Magic 8.3's rc netlist leaves out the diffusion area that its c netlist lumps onto one device
+  of each net, so device sizes come from the c netlist by device name; a layout whose two
+  netlists name devices differently is refused, not matched;
+- the joined trim bodies take their length from the kit's head resistance at nominal; the
+  head and the body scale alike with the corner's var_mult, so the ratio holds at every corner,
+  but the kit's mismatch of a head (rend_mm) is drawn once a body where the units drew it once
+  a unit.
 
 The startup and spread benches (benches/startup.sch, benches/spread.sch) and their post
 scripts have these gaps:
