@@ -64,9 +64,9 @@ alterparam bank2=0
 alterparam v_tune=0.3
 alterparam i_kick=1.0m
 reset
-alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 300e-9 0.3 301e-9 0.5 421e-9 0.5 422e-9 0.7 542e-9 0.7 543e-9 0.8 663e-9 0.8 664e-9 0.9 784e-9 0.9 785e-9 1.0 905e-9 1.0 906e-9 1.1 1026e-9 1.1 1027e-9 1.3 1147e-9 1.3 1148e-9 1.5 ]
+alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 300e-9 0.3 301e-9 0.5 431e-9 0.5 432e-9 0.7 562e-9 0.7 563e-9 0.8 693e-9 0.8 694e-9 0.9 824e-9 0.9 825e-9 1.0 955e-9 1.0 956e-9 1.1 1086e-9 1.1 1087e-9 1.3 1217e-9 1.3 1218e-9 1.5 ]
 save v(tank) v(x2.vtune_s) i(v.x2.vvdd) i(v.x2.vvref)
-tran 100p 1268n 0 100p
+tran 100p 1348n 0 100p
 write tuning_c0.raw
 destroy
 
@@ -78,9 +78,9 @@ alterparam bank2=0
 alterparam v_tune=0.3
 alterparam i_kick=1.3m
 reset
-alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 305e-9 0.3 306e-9 0.5 431e-9 0.5 432e-9 0.7 557e-9 0.7 558e-9 0.8 683e-9 0.8 684e-9 0.9 809e-9 0.9 810e-9 1.0 935e-9 1.0 936e-9 1.1 1061e-9 1.1 1062e-9 1.3 1187e-9 1.3 1188e-9 1.5 ]
+alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 305e-9 0.3 306e-9 0.5 441e-9 0.5 442e-9 0.7 577e-9 0.7 578e-9 0.8 713e-9 0.8 714e-9 0.9 849e-9 0.9 850e-9 1.0 985e-9 1.0 986e-9 1.1 1121e-9 1.1 1122e-9 1.3 1257e-9 1.3 1258e-9 1.5 ]
 save v(tank) v(x2.vtune_s) i(v.x2.vvdd) i(v.x2.vvref)
-tran 100p 1313n 0 100p
+tran 100p 1393n 0 100p
 write tuning_c1.raw
 destroy
 
@@ -92,9 +92,9 @@ alterparam bank2=0
 alterparam v_tune=0.3
 alterparam i_kick=1.6m
 reset
-alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 305e-9 0.3 306e-9 0.5 431e-9 0.5 432e-9 0.7 557e-9 0.7 558e-9 0.8 683e-9 0.8 684e-9 0.9 809e-9 0.9 810e-9 1.0 935e-9 1.0 936e-9 1.1 1061e-9 1.1 1062e-9 1.3 1187e-9 1.3 1188e-9 1.5 ]
+alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 305e-9 0.3 306e-9 0.5 441e-9 0.5 442e-9 0.7 577e-9 0.7 578e-9 0.8 713e-9 0.8 714e-9 0.9 849e-9 0.9 850e-9 1.0 985e-9 1.0 986e-9 1.1 1121e-9 1.1 1122e-9 1.3 1257e-9 1.3 1258e-9 1.5 ]
 save v(tank) v(x2.vtune_s) i(v.x2.vvdd) i(v.x2.vvref)
-tran 100p 1313n 0 100p
+tran 100p 1393n 0 100p
 write tuning_c2.raw
 destroy
 
@@ -106,9 +106,9 @@ alterparam bank2=0
 alterparam v_tune=0.3
 alterparam i_kick=1.9m
 reset
-alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 310e-9 0.3 311e-9 0.5 441e-9 0.5 442e-9 0.7 572e-9 0.7 573e-9 0.8 703e-9 0.8 704e-9 0.9 834e-9 0.9 835e-9 1.0 965e-9 1.0 966e-9 1.1 1096e-9 1.1 1097e-9 1.3 1227e-9 1.3 1228e-9 1.5 ]
+alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 310e-9 0.3 311e-9 0.5 451e-9 0.5 452e-9 0.7 592e-9 0.7 593e-9 0.8 733e-9 0.8 734e-9 0.9 874e-9 0.9 875e-9 1.0 1015e-9 1.0 1016e-9 1.1 1156e-9 1.1 1157e-9 1.3 1297e-9 1.3 1298e-9 1.5 ]
 save v(tank) v(x2.vtune_s) i(v.x2.vvdd) i(v.x2.vvref)
-tran 100p 1358n 0 100p
+tran 100p 1438n 0 100p
 write tuning_c3.raw
 destroy
 
@@ -120,9 +120,9 @@ alterparam bank2=1
 alterparam v_tune=0.3
 alterparam i_kick=2.1m
 reset
-alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 310e-9 0.3 311e-9 0.5 441e-9 0.5 442e-9 0.7 572e-9 0.7 573e-9 0.8 703e-9 0.8 704e-9 0.9 834e-9 0.9 835e-9 1.0 965e-9 1.0 966e-9 1.1 1096e-9 1.1 1097e-9 1.3 1227e-9 1.3 1228e-9 1.5 ]
+alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 310e-9 0.3 311e-9 0.5 451e-9 0.5 452e-9 0.7 592e-9 0.7 593e-9 0.8 733e-9 0.8 734e-9 0.9 874e-9 0.9 875e-9 1.0 1015e-9 1.0 1016e-9 1.1 1156e-9 1.1 1157e-9 1.3 1297e-9 1.3 1298e-9 1.5 ]
 save v(tank) v(x2.vtune_s) i(v.x2.vvdd) i(v.x2.vvref)
-tran 100p 1358n 0 100p
+tran 100p 1438n 0 100p
 write tuning_c4.raw
 destroy
 
@@ -134,9 +134,9 @@ alterparam bank2=1
 alterparam v_tune=0.3
 alterparam i_kick=2.4m
 reset
-alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 315e-9 0.3 316e-9 0.5 451e-9 0.5 452e-9 0.7 587e-9 0.7 588e-9 0.8 723e-9 0.8 724e-9 0.9 859e-9 0.9 860e-9 1.0 995e-9 1.0 996e-9 1.1 1131e-9 1.1 1132e-9 1.3 1267e-9 1.3 1268e-9 1.5 ]
+alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 315e-9 0.3 316e-9 0.5 461e-9 0.5 462e-9 0.7 607e-9 0.7 608e-9 0.8 753e-9 0.8 754e-9 0.9 899e-9 0.9 900e-9 1.0 1045e-9 1.0 1046e-9 1.1 1191e-9 1.1 1192e-9 1.3 1337e-9 1.3 1338e-9 1.5 ]
 save v(tank) v(x2.vtune_s) i(v.x2.vvdd) i(v.x2.vvref)
-tran 100p 1403n 0 100p
+tran 100p 1483n 0 100p
 write tuning_c5.raw
 destroy
 
@@ -148,9 +148,9 @@ alterparam bank2=1
 alterparam v_tune=0.3
 alterparam i_kick=2.7m
 reset
-alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 315e-9 0.3 316e-9 0.5 451e-9 0.5 452e-9 0.7 587e-9 0.7 588e-9 0.8 723e-9 0.8 724e-9 0.9 859e-9 0.9 860e-9 1.0 995e-9 1.0 996e-9 1.1 1131e-9 1.1 1132e-9 1.3 1267e-9 1.3 1268e-9 1.5 ]
+alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 315e-9 0.3 316e-9 0.5 461e-9 0.5 462e-9 0.7 607e-9 0.7 608e-9 0.8 753e-9 0.8 754e-9 0.9 899e-9 0.9 900e-9 1.0 1045e-9 1.0 1046e-9 1.1 1191e-9 1.1 1192e-9 1.3 1337e-9 1.3 1338e-9 1.5 ]
 save v(tank) v(x2.vtune_s) i(v.x2.vvdd) i(v.x2.vvref)
-tran 100p 1403n 0 100p
+tran 100p 1483n 0 100p
 write tuning_c6.raw
 destroy
 
@@ -162,9 +162,9 @@ alterparam bank2=1
 alterparam v_tune=0.3
 alterparam i_kick=3.0m
 reset
-alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 320e-9 0.3 321e-9 0.5 461e-9 0.5 462e-9 0.7 602e-9 0.7 603e-9 0.8 743e-9 0.8 744e-9 0.9 884e-9 0.9 885e-9 1.0 1025e-9 1.0 1026e-9 1.1 1166e-9 1.1 1167e-9 1.3 1307e-9 1.3 1308e-9 1.5 ]
+alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 320e-9 0.3 321e-9 0.5 471e-9 0.5 472e-9 0.7 622e-9 0.7 623e-9 0.8 773e-9 0.8 774e-9 0.9 924e-9 0.9 925e-9 1.0 1075e-9 1.0 1076e-9 1.1 1226e-9 1.1 1227e-9 1.3 1377e-9 1.3 1378e-9 1.5 ]
 save v(tank) v(x2.vtune_s) i(v.x2.vvdd) i(v.x2.vvref)
-tran 100p 1448n 0 100p
+tran 100p 1528n 0 100p
 write tuning_c7.raw
 destroy
 .endc"}
