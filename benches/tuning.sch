@@ -7,9 +7,10 @@ E {}
 T {Tuning bench of vco_core: the eight bank codes, each stepped through nine tune voltages} -420 -320 0 0 0.4 0.4 {}
 T {Each code is one run from its own operating point with a 1 ns kick into the tank, of 1 mA at code 0 rising
 to 3 mA at code 7 so that the kick starts the tank near its final swing. The tune source steps from 0.3 to 1.5 V and
-holds each step for 100 ns (ten times the tune network's slowest time constant, 10 ns) and then 10 carrier cycles
+holds each step for 80 ns (eight times the tune network's slowest time constant, 10 ns) and then 14 carrier cycles
 at its code's lowest carrier; the first step holds 250 ns from the kick. The post script finds the steps in the
-source's trace and takes an 8-cycle window at each. The step limit is 100 ps, 40 or more points a cycle: at 110 and
+source's trace and takes a 12-cycle window at each (fringetank.analysis.tuning.control writes the PWL and tran
+lines). The step limit is 100 ps, 40 or more points a cycle: at 110 and
 120 ps the carrier wobbled by some 20 ppm from cycle to cycle at ff_cold, codes 1 and 3, where a harmonic of the
 carrier meets the bond wires' 7.5 GHz mode as the trapezoidal rule shifts it. signoff sets l_tol and q_l.} -420 -280 0 0 0.25 0.25 {}
 C {vco_core.sym} 0 0 0 0 {name=x1}
@@ -64,9 +65,9 @@ alterparam bank2=0
 alterparam v_tune=0.3
 alterparam i_kick=1.0m
 reset
-alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 300e-9 0.3 301e-9 0.5 431e-9 0.5 432e-9 0.7 562e-9 0.7 563e-9 0.8 693e-9 0.8 694e-9 0.9 824e-9 0.9 825e-9 1.0 955e-9 1.0 956e-9 1.1 1086e-9 1.1 1087e-9 1.3 1217e-9 1.3 1218e-9 1.5 ]
+alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 320e-9 0.3 321e-9 0.5 471e-9 0.5 472e-9 0.7 622e-9 0.7 623e-9 0.8 773e-9 0.8 774e-9 0.9 924e-9 0.9 925e-9 1.0 1075e-9 1.0 1076e-9 1.1 1226e-9 1.1 1227e-9 1.3 1377e-9 1.3 1378e-9 1.5 ]
 save v(tank) v(x2.vtune_s) i(v.x2.vvdd) i(v.x2.vvref)
-tran 100p 1348n 0 100p
+tran 100p 1528n 0 100p
 write tuning_c0.raw
 destroy
 
@@ -78,9 +79,9 @@ alterparam bank2=0
 alterparam v_tune=0.3
 alterparam i_kick=1.3m
 reset
-alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 305e-9 0.3 306e-9 0.5 441e-9 0.5 442e-9 0.7 577e-9 0.7 578e-9 0.8 713e-9 0.8 714e-9 0.9 849e-9 0.9 850e-9 1.0 985e-9 1.0 986e-9 1.1 1121e-9 1.1 1122e-9 1.3 1257e-9 1.3 1258e-9 1.5 ]
+alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 325e-9 0.3 326e-9 0.5 481e-9 0.5 482e-9 0.7 637e-9 0.7 638e-9 0.8 793e-9 0.8 794e-9 0.9 949e-9 0.9 950e-9 1.0 1105e-9 1.0 1106e-9 1.1 1261e-9 1.1 1262e-9 1.3 1417e-9 1.3 1418e-9 1.5 ]
 save v(tank) v(x2.vtune_s) i(v.x2.vvdd) i(v.x2.vvref)
-tran 100p 1393n 0 100p
+tran 100p 1573n 0 100p
 write tuning_c1.raw
 destroy
 
@@ -92,9 +93,9 @@ alterparam bank2=0
 alterparam v_tune=0.3
 alterparam i_kick=1.6m
 reset
-alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 305e-9 0.3 306e-9 0.5 441e-9 0.5 442e-9 0.7 577e-9 0.7 578e-9 0.8 713e-9 0.8 714e-9 0.9 849e-9 0.9 850e-9 1.0 985e-9 1.0 986e-9 1.1 1121e-9 1.1 1122e-9 1.3 1257e-9 1.3 1258e-9 1.5 ]
+alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 330e-9 0.3 331e-9 0.5 491e-9 0.5 492e-9 0.7 652e-9 0.7 653e-9 0.8 813e-9 0.8 814e-9 0.9 974e-9 0.9 975e-9 1.0 1135e-9 1.0 1136e-9 1.1 1296e-9 1.1 1297e-9 1.3 1457e-9 1.3 1458e-9 1.5 ]
 save v(tank) v(x2.vtune_s) i(v.x2.vvdd) i(v.x2.vvref)
-tran 100p 1393n 0 100p
+tran 100p 1618n 0 100p
 write tuning_c2.raw
 destroy
 
@@ -106,9 +107,9 @@ alterparam bank2=0
 alterparam v_tune=0.3
 alterparam i_kick=1.9m
 reset
-alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 310e-9 0.3 311e-9 0.5 451e-9 0.5 452e-9 0.7 592e-9 0.7 593e-9 0.8 733e-9 0.8 734e-9 0.9 874e-9 0.9 875e-9 1.0 1015e-9 1.0 1016e-9 1.1 1156e-9 1.1 1157e-9 1.3 1297e-9 1.3 1298e-9 1.5 ]
+alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 335e-9 0.3 336e-9 0.5 501e-9 0.5 502e-9 0.7 667e-9 0.7 668e-9 0.8 833e-9 0.8 834e-9 0.9 999e-9 0.9 1000e-9 1.0 1165e-9 1.0 1166e-9 1.1 1331e-9 1.1 1332e-9 1.3 1497e-9 1.3 1498e-9 1.5 ]
 save v(tank) v(x2.vtune_s) i(v.x2.vvdd) i(v.x2.vvref)
-tran 100p 1438n 0 100p
+tran 100p 1663n 0 100p
 write tuning_c3.raw
 destroy
 
@@ -120,9 +121,9 @@ alterparam bank2=1
 alterparam v_tune=0.3
 alterparam i_kick=2.1m
 reset
-alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 310e-9 0.3 311e-9 0.5 451e-9 0.5 452e-9 0.7 592e-9 0.7 593e-9 0.8 733e-9 0.8 734e-9 0.9 874e-9 0.9 875e-9 1.0 1015e-9 1.0 1016e-9 1.1 1156e-9 1.1 1157e-9 1.3 1297e-9 1.3 1298e-9 1.5 ]
+alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 335e-9 0.3 336e-9 0.5 501e-9 0.5 502e-9 0.7 667e-9 0.7 668e-9 0.8 833e-9 0.8 834e-9 0.9 999e-9 0.9 1000e-9 1.0 1165e-9 1.0 1166e-9 1.1 1331e-9 1.1 1332e-9 1.3 1497e-9 1.3 1498e-9 1.5 ]
 save v(tank) v(x2.vtune_s) i(v.x2.vvdd) i(v.x2.vvref)
-tran 100p 1438n 0 100p
+tran 100p 1663n 0 100p
 write tuning_c4.raw
 destroy
 
@@ -134,9 +135,9 @@ alterparam bank2=1
 alterparam v_tune=0.3
 alterparam i_kick=2.4m
 reset
-alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 315e-9 0.3 316e-9 0.5 461e-9 0.5 462e-9 0.7 607e-9 0.7 608e-9 0.8 753e-9 0.8 754e-9 0.9 899e-9 0.9 900e-9 1.0 1045e-9 1.0 1046e-9 1.1 1191e-9 1.1 1192e-9 1.3 1337e-9 1.3 1338e-9 1.5 ]
+alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 340e-9 0.3 341e-9 0.5 511e-9 0.5 512e-9 0.7 682e-9 0.7 683e-9 0.8 853e-9 0.8 854e-9 0.9 1024e-9 0.9 1025e-9 1.0 1195e-9 1.0 1196e-9 1.1 1366e-9 1.1 1367e-9 1.3 1537e-9 1.3 1538e-9 1.5 ]
 save v(tank) v(x2.vtune_s) i(v.x2.vvdd) i(v.x2.vvref)
-tran 100p 1483n 0 100p
+tran 100p 1708n 0 100p
 write tuning_c5.raw
 destroy
 
@@ -148,9 +149,9 @@ alterparam bank2=1
 alterparam v_tune=0.3
 alterparam i_kick=2.7m
 reset
-alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 315e-9 0.3 316e-9 0.5 461e-9 0.5 462e-9 0.7 607e-9 0.7 608e-9 0.8 753e-9 0.8 754e-9 0.9 899e-9 0.9 900e-9 1.0 1045e-9 1.0 1046e-9 1.1 1191e-9 1.1 1192e-9 1.3 1337e-9 1.3 1338e-9 1.5 ]
+alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 345e-9 0.3 346e-9 0.5 521e-9 0.5 522e-9 0.7 697e-9 0.7 698e-9 0.8 873e-9 0.8 874e-9 0.9 1049e-9 0.9 1050e-9 1.0 1225e-9 1.0 1226e-9 1.1 1401e-9 1.1 1402e-9 1.3 1577e-9 1.3 1578e-9 1.5 ]
 save v(tank) v(x2.vtune_s) i(v.x2.vvdd) i(v.x2.vvref)
-tran 100p 1483n 0 100p
+tran 100p 1753n 0 100p
 write tuning_c6.raw
 destroy
 
@@ -162,9 +163,9 @@ alterparam bank2=1
 alterparam v_tune=0.3
 alterparam i_kick=3.0m
 reset
-alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 320e-9 0.3 321e-9 0.5 471e-9 0.5 472e-9 0.7 622e-9 0.7 623e-9 0.8 773e-9 0.8 774e-9 0.9 924e-9 0.9 925e-9 1.0 1075e-9 1.0 1076e-9 1.1 1226e-9 1.1 1227e-9 1.3 1377e-9 1.3 1378e-9 1.5 ]
+alter @v.x2.vvtune[pwl] = [ 0e-9 0.3 350e-9 0.3 351e-9 0.5 531e-9 0.5 532e-9 0.7 712e-9 0.7 713e-9 0.8 893e-9 0.8 894e-9 0.9 1074e-9 0.9 1075e-9 1.0 1255e-9 1.0 1256e-9 1.1 1436e-9 1.1 1437e-9 1.3 1617e-9 1.3 1618e-9 1.5 ]
 save v(tank) v(x2.vtune_s) i(v.x2.vvdd) i(v.x2.vvref)
-tran 100p 1528n 0 100p
+tran 100p 1798n 0 100p
 write tuning_c7.raw
 destroy
 .endc"}

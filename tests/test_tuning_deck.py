@@ -73,7 +73,7 @@ def short_holds(pairs, stop, period):
     short = []
     for number, (level, start, end) in enumerate(holds(pairs, stop)):
         settle = tuning.START if number == 0 else tuning.SETTLE_TAUS * tuning.TAU
-        needed = settle + (tuning.WINDOW_CYCLES + SPARE_CYCLES) * period
+        needed = settle + (tuning.BENCH_WINDOW_CYCLES + SPARE_CYCLES) * period
         if end - start < needed:
             short.append((level, end - start, needed))
     return short
@@ -110,8 +110,8 @@ def test_schedule_holds(code):
 def test_step_just_short_of_its_window_found(shortfall, short):
     period = 1 / 200e6
     settle = tuning.SETTLE_TAUS * tuning.TAU
-    needed = settle + (tuning.WINDOW_CYCLES + SPARE_CYCLES) * period
-    first = tuning.START + (tuning.WINDOW_CYCLES + SPARE_CYCLES) * period
+    needed = settle + (tuning.BENCH_WINDOW_CYCLES + SPARE_CYCLES) * period
+    first = tuning.START + (tuning.BENCH_WINDOW_CYCLES + SPARE_CYCLES) * period
     pairs = [(0.0, 0.3), (first, 0.3), (first + 1e-9, 0.5)]
     stop = first + 1e-9 + needed - shortfall
     found = short_holds(pairs, stop, period)

@@ -35,11 +35,15 @@ TAU = max(SETTLE_TARGET, R_SOURCE * C_VTUNE)  # the varactor's bias network (the
 SETTLE_TAUS = 8  # a step settles for this many TAU before its window
 START = 250e-9  # s from the kick to the first window: the oscillation grows to its amplitude first
 WINDOW_CYCLES = 8
+# The tuning bench's own window. At ff the trapezoidal rule's image of the bond wires' GHz mode
+# beats with the carrier every few cycles, by some 30 ppm a cycle; halves of 6 cycles average it
+# under the 10 ppm test, where halves of 4 cycles read up to 11 ppm apart (ff_cold, 95 nH, code 0)
+BENCH_WINDOW_CYCLES = 12
 RUN_NAME = "tuning_c{code}"
 
 # TUNE SCHEDULE
 RAMP = 1e-9  # s from one tune level to the next
-HOLDS = (50e-9, 55e-9, 55e-9, 60e-9, 60e-9, 65e-9, 65e-9, 70e-9)  # s after settling, by code
+HOLDS = (70e-9, 75e-9, 80e-9, 85e-9, 85e-9, 90e-9, 95e-9, 100e-9)  # s after settling, by code
 STEP_LIMIT = "100p"  # tran step limit, as the deck writes it
 
 
@@ -63,8 +67,8 @@ class Point:
 def schedule(code):
     """Corners of the tune source's PWL and the run's stop time, s, for one code.
 
-    Each hold after settling covers 10 cycles of the code's lowest carrier in the carrier table,
-    less 2 %, rounded up to 5 ns: the 8-cycle window, the cycle to its first crossing and one spare.
+    Each hold after settling covers 14 cycles of the code's lowest carrier in the carrier table,
+    less 2 %, rounded up to 5 ns: the 12-cycle window, the cycle to its first crossing and one spare.
     """
     if isinstance(code, bool) or code not in CODES:
         raise ValueError(f"no bank code {code!r}, the codes are 0 to 7")
@@ -246,7 +250,7 @@ def main(argv=None):
         points = []
         for code in codes:
             path = folder / f"{RUN_NAME.format(code=code)}.raw"
-            points += measure(osc.read_raw(path), code, path)
+            points += measure(osc.read_raw(path), code, path, window=BENCH_WINDOW_CYCLES)
         result = figures(points, codes)
         quality = realised_q(points)
         values = [result.f_low[0], result.f_high[0], result.gain_mid_min[0], result.gain_mid_max[0],

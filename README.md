@@ -371,9 +371,32 @@ percent and each transient carrier within 0.1 percent of the tank's small-signal
 bench meets both bank rows at every corner, so every row of the specification's primitives
 part is met.
 
-`signoff run signoff/vco.toml` judges the core's schematic, since it has no layout yet. At
-commit f1eb005 (`taskset -c 2-7 signoff run signoff/vco.toml`), the osc and tuning benches gave
-over the three inductors (l_tol of -0.05, 0 and +0.05):
+`signoff run signoff/vco.toml` judges the core on the project's extraction of its layout
+(doc/core.rst, Layout and Extraction). DRC (Magic's full rules and the KLayout deck), LVS (13
+ports and 83 devices) and the extraction check (2971 fF and 66 wire resistors) pass, and
+vco_core.area_um2 is 49177, over the 40000 um2 of the area stretch row. At commit 017bb33 (`bash .ci/run` on a fresh clone with
+`taskset -c 0-4`, 1088 s), the osc bench gave over the three inductors (l_tol of -0.05, 0 and
++0.05):
+
+| corner | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| osc.swing_min_vpp | 1.159/1.186/1.213 | 1.148/1.175/1.201 | 1.164/1.193/1.220 | 0.755/0.780/0.803 | 0.731/0.758/0.785 | 1.517/1.544/1.569 | 1.500/1.525/1.549 |
+| osc.supply_max_ma | 0.383/0.383/0.383 | 0.377/0.377/0.377 | 0.388/0.388/0.388 | 0.276/0.276/0.276 | 0.287/0.287/0.287 | 0.499/0.499/0.499 | 0.508/0.508/0.508 |
+| osc.stress_max_v | 1.654/1.654/1.654 | 1.653/1.653/1.655 | 1.654/1.654/1.654 | 1.603/1.606/1.608 | 1.604/1.607/1.609 | 1.791/1.791/1.791 | 1.793/1.793/1.792 |
+| osc.forward_max_v | 0.186/0.191/0.195 | 0.193/0.198/0.203 | 0.177/0.182/0.187 | 0.136/0.140/0.143 | 0.127/0.130/0.133 | 0.246/0.249/0.252 | 0.223/0.226/0.230 |
+
+The startup bench gave t90 of 1.34 to 1.35 us at ss_cold and 1.46 to 1.48 us at ss_hot (worst
+1.48 us at ss_hot and 95 nH, against at most 10 us), and the spread bench's 30 samples at tt
+met every mismatch row: band_low_mc 158.24 to 158.27 MHz, band_high_mc 217.02 to 217.08 MHz,
+gain_mid_mc 1.923 to 1.962 MHz/V, swing_mc 1.1625 to 1.2141 Vpp and supply_mc 0.3795 to
+0.3868 mA. So supply, swing, stress, forward, startup and the five mismatch rows are met on the
+extracted core at every corner, inductor and sample, and are off signoff/pending. The osc,
+startup and spread benches did not change at the next commit.
+
+TUNING_BLOCK
+
+Before the layout, at commit f1eb005 (`taskset -c 2-7 signoff run signoff/vco.toml`), the osc
+and tuning benches gave on the schematic over the three inductors:
 
 | corner | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
