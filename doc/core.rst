@@ -209,7 +209,11 @@ Tuning
 
 The tuning bench (benches/tuning.sch) runs each bank code from its own operating point and
 steps vtune through 0.3, 0.5, 0.7, 0.8, 0.9, 1.0, 1.1, 1.3 and 1.5 V. The README gives its
-figures at every corner and inductor; at commit f1eb005 every row holds on the schematic.
+figures at every corner and inductor; at commit f1eb005 every row holds on the schematic
+(the table below). On the extracted core at commit 25c94c4 band_low (168.21 MHz at ff_cold and
+95 nH), gain_mid_low (1.15 MHz/V at ss_hot and 105 nH), gain_mid_high (3.58 MHz/V at ss_cold and
+95 nH) and gain_ratio (1.48 at ss_cold and 95 nH) hold, and band_high misses at 209.79 MHz
+(ss_hot, 105 nH, code 0 at 0.3 V), because the extraction lowers code 0 by about 4 percent.
 
 .. list-table::
    :header-rows: 1
@@ -254,9 +258,21 @@ figures at every corner and inductor; at commit f1eb005 every row holds on the s
 - The varactor's bias network was first set to 30 ns and vtune's largest source resistance to
   1 kOhm. Each tune step must settle to within the 10 ppm test of its window, and in scratch runs
   (at no commit) a step took about 100 ns to do so, against about 50 ns with 10 ns and 200 Ohm.
-  The bench now settles 100 ns a step, ten of the bias network's time constants, which covers
+  The bench settled 100 ns a step, ten of the bias network's time constants, which covers
   the slower ss corners. The three bias paths then load the tank with about 26 kOhm in place of
   78 kOhm; the osc bench's least swing, 0.78 Vpp, stays well over the row's 0.4 Vpp.
+- On the extracted core the bench settles 80 ns a step (eight time constants) and takes a window
+  of 12 cycles. fringetank.analysis.tuning.control writes each code's PWL and stop time. The
+  carrier does not follow the 10 ns network alone: from about 45 ns after a step it still drifts
+  with a time constant of 15 to 40 ns. At six time constants five of the 21 runs of ff_cold, tt and
+  ss_hot failed the 10 ppm test (up to 13.8 ppm at ss_hot), and at seven the carriers moved by
+  up to 8.5 ppm against ten; at eight they moved by at most 5.2 ppm (scratch runs of the tuning
+  bench on the extracted core, before the stacked decoupling). With 8-cycle windows, one window
+  at ff_cold, 95 nH, code 0 still failed at seven and at eight time constants (10.2 ppm at 0.7 V
+  in `bash .ci/run` at 017bb33, and 11.1 ppm at 0.8 V in `signoff sim signoff/vco.toml tuning`
+  at 6f1ff06):
+  there the carrier beats with the trapezoidal rule's image of the bond wires' GHz mode every
+  third cycle by some 30 ppm, and halves of 4 cycles do not average it. Halves of 6 cycles do.
 
 
 Start-up

@@ -81,12 +81,17 @@ def mim(name, top, bottom, side, units=1):
     return Device(name, "cap_mim_m3_1", {"c0": top, "c1": bottom}, {"W": side, "L": side, "MF": units})
 
 
-def vco_core(name="vco_core", **changes):
-    """The Colpitts core: M1, cascode tail with bank slices, trim reference, bank and varactor."""
+def parameters(changes):
+    """The core's parameters with the changes given, which must all be known."""
     unknown = sorted(set(changes) - set(PARAMETERS))
     if unknown:
         raise ValueError(f"unknown core parameters {unknown}")
-    p = dict(PARAMETERS, **changes)
+    return dict(PARAMETERS, **changes)
+
+
+def vco_core(name="vco_core", **changes):
+    """The Colpitts core: M1, cascode tail with bank slices, trim reference, bank and varactor."""
+    p = parameters(changes)
     cell = Cell(name, ports=list(PORTS), params=p)
 
     # M1 behind its gate stopper

@@ -1,6 +1,6 @@
 """The VCO core's layout, drawn from the library's primitives with the core's own parameters."""
 from fringetank.cell import Cell, nm
-from fringetank.core import PARAMETERS, PORTS, sections
+from fringetank.core import PORTS, parameters, sections
 from fringetank.primitives.capbank import capbank
 from fringetank.primitives.fingers import device_row
 from fringetank.primitives.guardring import draw_ring
@@ -66,10 +66,7 @@ def drain_column(placed, length, fingers):
 
 
 def vco_core_layout(name="vco_core", **changes):
-    unknown = sorted(set(changes) - set(PARAMETERS))
-    if unknown:
-        raise ValueError(f"unknown core parameters {unknown}")
-    p = dict(PARAMETERS, **changes)
+    p = parameters(changes)
     cell = Cell(name, ports=list(PORTS), params=p)
 
     # BANK
@@ -244,27 +241,24 @@ def vco_core_layout(name="vco_core", **changes):
     ladder_right = x
 
     # VARACTOR SECTIONS: coupling and fixed capacitors on the bus, the section above them
-    side = lambda value: nm(value)
     x = ladder_right + 1500
     columns = []
     for index, (tap, fingers, coupling, fixed, bias) in enumerate(rows, start=1):
         net = f"channel{index}"
-        c, f = side(coupling), side(fixed)
+        c, f = nm(coupling), nm(fixed)
         plate = mim(cell, x, mim_y, c)
         cell.add("m4", x, bus[3] - 500, x + c, mim_y)
         fx = x + c + MIM_GAP
-        fixed_plate = mim(cell, fx, mim_y, f)
+        mim(cell, fx, mim_y, f)
 
         # channel: the coupling capacitor's plate run out to the right and up
-        strip_x0, strip_x1 = x + c, x + c + 2200
+        strip_x0 = x + c
         var_cell = varactor(f"{name}_var{index}", nf=fingers)
-        vx0, vy0, vx1, vy1 = var_cell.bbox()
         var_y = mim_y + max(c, f) + 3000
         section = Placed(cell, var_cell, f"xvar{index}", x - 2000, var_y,
                          {"gate": "vtune", "channel": net, "body": "vbody", "vdd": "vdd", "vss": "vss"})
         bar = var_cell.instances[0].cell.params["bars"]["bottom"]
-        bar_x0, bar_y0, bar_x1, bar_y1 = (bar[0] + section.dx, bar[1] + section.dy,
-                                          bar[2] + section.dx, bar[3] + section.dy)
+        bar_y0, bar_y1 = bar[1] + section.dy, bar[3] + section.dy
         wire_x = x + c + 2500
         pitch = nm(var_cell.params["l"]) + 290
         column = min(max(round((wire_x - section.dx - 145) / pitch), 1), fingers - 1)
@@ -406,7 +400,6 @@ def vco_core_layout(name="vco_core", **changes):
     via(cell, "via2", drain_x, drain_y)
     wire(cell, "m3", drain_x, drain_y, drain_x, rails["vdd"], POWER)
     via(cell, "via2", drain_x, rails["vdd"])
-    rows_of = lambda placed: placed.cell.instances[0].cell
     pitch = nm(p["m1_l"]) + 290
     sx0, sy0, sx1, sy1 = m1.label("source")
     tap_x, tap_y = m1.dx + pitch + 145, snap((sy0 + sy1) // 2) - 15

@@ -393,7 +393,33 @@ gain_mid_mc 1.923 to 1.962 MHz/V, swing_mc 1.1625 to 1.2141 Vpp and supply_mc 0.
 extracted core at every corner, inductor and sample, and are off signoff/pending. The osc,
 startup and spread benches did not change at the next commit.
 
-TUNING_BLOCK
+At commit 25c94c4 (`taskset -c 0-7 signoff sim signoff/vco.toml tuning` on a fresh clone, 577 s
+with the extraction), the tuning bench gave on the extracted core over the three inductors:
+
+| corner | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| tuning.f_low_mhz | 162.30/158.26/154.50 | 162.34/158.29/154.53 | 162.27/158.22/154.47 | 156.97/153.06/149.43 | 156.91/153.00/149.36 | 168.21/164.05/160.17 | 168.05/163.88/160.01 |
+| tuning.f_high_mhz | 222.66/217.05/211.85 | 222.84/217.23/212.02 | 222.43/216.83/211.63 | 220.90/215.34/210.18 | 220.49/214.94/209.79 | 224.78/219.14/213.90 | 224.37/218.74/213.51 |
+| tuning.gain_mid_min_mhz_v | 1.29/1.25/1.22 | 1.30/1.26/1.22 | 1.25/1.22/1.18 | 1.38/1.34/1.29 | 1.21/1.18/1.15 | 1.23/1.21/1.19 | 1.23/1.20/1.17 |
+| tuning.gain_mid_max_mhz_v | 3.15/3.06/2.99 | 3.18/3.09/3.00 | 3.05/2.97/2.90 | 3.58/3.46/3.36 | 3.17/3.09/3.01 | 2.91/2.82/2.74 | 2.86/2.79/2.72 |
+| tuning.gain_ratio | 1.24/1.26/1.27 | 1.32/1.32/1.32 | 1.35/1.36/1.36 | 1.48/1.47/1.47 | 1.31/1.30/1.30 | 1.37/1.38/1.38 | 1.46/1.46/1.47 |
+| tuning.overlap_min_mhz | -8.91/-8.69/-8.48 | -8.88/-8.65/-8.45 | -8.98/-8.75/-8.55 | -9.79/-9.55/-9.32 | -9.87/-9.62/-9.39 | -7.99/-7.78/-7.59 | -8.07/-7.87/-7.67 |
+
+- band_low is met: the lowest carrier is 168.21 MHz at ff_cold and 95 nH (code 7, 1.5 V),
+  against at most 174 MHz.
+- band_high misses: the highest carrier is 209.79 MHz at ss_hot and 105 nH (code 0, 0.3 V),
+  against at least 216 MHz, and nine of the 21 corner and inductor runs fall under it. The
+  extraction lowered code 0 by 3.9 to 4.1 percent and code 7 by 1.6 to 1.9 percent against the
+  schematic's carriers (doc/design_review.rst, finding 26). The row stays on signoff/pending
+  with this figure; the next part of step 7 restores the band.
+- gain_mid_low, gain_mid_high and gain_ratio are met: the mid-tune gain runs from 1.15 MHz/V
+  (ss_hot, 105 nH) to 3.58 MHz/V (ss_cold, 95 nH), and the worst ratio is 1.48 (ss_cold,
+  95 nH), against 1.0 to 5.0 MHz/V and 3.
+- band_overlap (stretch) misses by 9.87 MHz at ss_hot and 95 nH.
+
+The worst window halves sat 7.37 ppm apart (tt_cold, 105 nH, code 7 at 0.7 V), against the
+10 ppm test, and the realised Q ran from 31.68 to 32.22 over the run's figures. The carrier
+table (benches/carriers.csv) is rebuilt from this run.
 
 Before the layout, at commit f1eb005 (`taskset -c 2-7 signoff run signoff/vco.toml`), the osc
 and tuning benches gave on the schematic over the three inductors:
@@ -498,6 +524,24 @@ small_signal_prediction), each until its [[fault]] entry exists.
 | carrier, one run | 1 | 0.8 | 12 s |
 | startup, whole (ss_cold and ss_hot, 3 inductors), `taskset -c 0,1` | 6 | 84 | 176 s |
 | spread, whole (30 samples at tt), `taskset -c 0,1` | 90 | 33.5 | 220 s |
+| core's extraction (`make pex`: Magic c and rc, the reduction) | | | 10 s |
+| comparison with Magic (`make compare`, 3 netlists, codes 0 and 7), `taskset -c 2-4` | 6 | 2.1 | 345 s |
+| osc, one deck at tt on the project's extraction, `taskset -c 0,1` | 4 | 1.4 | 19.2 s |
+| osc, one deck at tt on the schematic, `taskset -c 0,1` | 4 | 1.4 | 15.5 s |
+| osc, one deck at tt on Magic's c extraction, `taskset -c 0,1` | 4 | 1.4 | 75.6 s |
+| core's DRC, LVS and extraction check | | | 18 s |
+| `signoff run signoff/vco.toml`, spec, on the extraction, `taskset -c 0-4` | | | 759 s |
+| `bash .ci/run` on a fresh clone, `taskset -c 0-4` | | | 1088 s |
+CI_TWO_CORES
+
+The rows from the core's extraction down were taken on the netlists of commit 017bb33: Magic's
+two extractions took 9.0 s and the reduction 0.8 s; the comparison ran its three netlists side
+by side, and Magic's rc netlist (6415 mesh nodes after the quick ones are eliminated, 36,804
+resistors) took 5.5 of its 6.7 CPU-minutes; DRC, LVS and the extraction check are the times
+signoff printed in the run of commit 017bb33. The project's netlist runs one osc deck at 13.7 s
+a simulated microsecond against the schematic's 11.1 s and Magic's c netlist's 54.0 s
+(doc/core.rst). The tuning bench's decks grew by 4.1 percent (12.78 to 13.30 us a deck) in simulated time at commit
+25c94c4 (80 ns of settling and a 12-cycle window, against 100 ns and 8 cycles).
 
 The deck times were taken at f1eb005 (`signoff sim signoff/vco.toml osc` and `tuning`, `--corner
 tt --at l_tol=0.0`) while signoff's whole run of the core used cores 2 to 7, and the whole

@@ -154,8 +154,10 @@ agreement checks (fringetank/analysis/agree.py) have these gaps:
   recorded in the README held its halves 8.84 ppm apart (ff_cold, 105 nH, code 1 at 0.8 V),
   where the carrier wobbles by about 10 ppm from cycle to cycle: at ff the swing's harmonics
   meet the bond wires' 7.5 GHz mode, which the trapezoidal rule shifts near 3.7 GHz at 100 ps.
-  At 60 ps the wobble was gone (scratch run, at no commit). A noisier corner fails as
-  unsettled, never passes;
+  At 60 ps the wobble was gone (scratch run, at no commit). On the extracted core the same
+  beat failed one 8-cycle window at ff_cold and 95 nH (11.1 ppm at 6f1ff06); the bench now
+  takes 12-cycle windows, and the worst halves of the run of 25c94c4 sat 7.37 ppm apart. A
+  noisier corner fails as unsettled, never passes;
 - the second simulation (the carrier bench) runs one point, code 3 at 0.9 V at tt and 100 nH,
   and the osc agreement compares codes 0 and 7 at the tune ends; the other points rest on the
   same code and deck;
