@@ -425,7 +425,9 @@ with its resistance on every net as well (the rc netlist), and then reduces them
 - Parallel fingers of a kit device are one instance with m and mult equal, since the kit
   scales mismatch by mult.
 - Each series chain of res_xhigh_po_0p35 units with no tap is one body of the summed length,
-  as the schematic has it, and the unit on each bank drain stays a body of its own. Only that
+  as the schematic has it, and the unit on each bank drain stays a body of its own. The layout
+  draws the cascode divider as two straight bodies, and the bank keeps its generator's units,
+  which the extraction joins like the schematic. The bank's two mid-rail dividers stay two. Only that
   model is joined, because a joined body loses the head resistance of its inner ends, a large
   share of a short 1.41 um unit (the trim string's segments are single bodies in both views
   instead).
@@ -442,7 +444,8 @@ with its resistance on every net as well (the rc netlist), and then reduces them
   code 0's carrier read 0.19 percent high against Magic's c netlist.
 
 `make compare` holds the result to Magic's own extraction of the whole core, on the osc bench's
-deck at tt and 100 nH, codes 0 and 7 at 0.3 V of tune. The references are Magic's c netlist with
+deck at tt and 100 nH, codes 0 and 7 at 0.3 V of tune. The table gives its figures in
+`bash .ci/run` at commit 017bb33. The references are Magic's c netlist with
 every finger and unit apart, and Magic's rc netlist with the full resistance of the kept nets,
 in which the mesh nodes whose time constant is under 1 ps are eliminated by a star-mesh
 transform (exact at DC, an error of the order of 2 pi f tau, 0.1 percent at 200 MHz) so that it

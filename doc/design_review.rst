@@ -272,7 +272,8 @@ extraction in full.
        netlist, swings against its rc netlist on every net that the project's reduction keeps
        (tank, vss and the bank's three drains), solved with KLU.
      - ``make compare`` (fringetank/analysis/compare.py, tests/test_compare.py), which
-       ``make test`` runs. At tt and 100 nH, 0.3 V of tune, the project's netlist read code 0
+       ``make test`` runs. In ``bash .ci/run`` at 017bb33, at tt and 100 nH and 0.3 V of tune,
+       the project's netlist read code 0
        at 216.078 MHz against Magic's c netlist's 216.060 MHz (+0.008 percent) and code 7 at
        159.218 against 159.186 MHz (+0.020 percent), and swung 1.1466 against 1.1532 Vpp
        (-0.57 percent) and 1.2091 against 1.2048 Vpp (+0.35 percent) against the rc netlist.

@@ -147,9 +147,10 @@ and keeps the unit next to each bank drain apart. ngspice evaluates every res_xh
 a nonlinear expression at each step, and these took about 95 percent of a run's time. In
 scratch copies of the osc deck built at 79ca421 (tt, code 7, 0.3 us), the run took 11.1 s as
 built and 0.94 s with the same nodes but every body a constant resistance, and, run back to
-back, 15.0 s as built against 5.9 s with the chains joined. The core now holds 37 resistors in
-place of 117. signoff's LVS merges series resistors before it compares them, so a layout
-that draws the units matches the joined devices.
+back, 15.0 s as built against 5.9 s with the chains joined. The core then held 37 resistors in
+place of 117, and it holds 29 now that its trim string draws each segment as one body and M1
+has its gate stopper (doc/core.rst). signoff's LVS merges series resistors before it compares
+them, so the layout, which draws the bank's units, matches the joined devices.
 
 The core's benches share benches/board/board.sch, the board: a bond wire of 1.5 nH and 0.2 Ohm
 with 0.3 pF of pad on each of tank, source, vdd, vss, vtune, vbody and vref, C1 and C2 (7.5 pF
@@ -532,7 +533,13 @@ small_signal_prediction), each until its [[fault]] entry exists.
 | core's DRC, LVS and extraction check | | | 18 s |
 | `signoff run signoff/vco.toml`, spec, on the extraction, `taskset -c 0-4` | | | 759 s |
 | `bash .ci/run` on a fresh clone, `taskset -c 0-4` | | | 1088 s |
-CI_TWO_CORES
+| `bash .ci/run` on a fresh clone, `taskset -c 0,1` | | | 2863 s |
+
+`bash .ci/run` on a fresh clone at 25c94c4, with an empty HOME and `taskset -c 0,1`, took 2863 s
+(47 min 43 s) while a second clone ran on cores 2 and 3. The vco sign-off's spec check took
+2169 s of it, the primitives' 429 s (with the comparison running beside it), and pytest 1780
+passed with 5 listed xfails. That run ended red only because four pending rows (band_low,
+gain_mid_low, gain_mid_high and gain_ratio) had been met; the next commit removed them.
 
 The rows from the core's extraction down were taken on the netlists of commit 017bb33: Magic's
 two extractions took 9.0 s and the reduction 0.8 s; the comparison ran its three netlists side
