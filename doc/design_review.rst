@@ -39,7 +39,8 @@ step that adds it, and the matching row stays on signoff/pending until then.
        sections with their gates on vtune, which predict a worst ratio of 1.512 at ss_cold,
        code 7 and 0.66 Vpp, from the cvmap bench's extracted tables at commit 520bb64. On the
        core's schematic the tuning bench's worst ratio is 1.53 (ff_hot, 105 nH, code 1) at
-       commit f1eb005 (README). The main row waits for the layout.
+       commit f1eb005 (README). On the extracted core the worst ratio is 1.48 (ss_cold,
+       95 nH) at commit 25c94c4 (README), and the row is met.
    * - 3
      - At ff with the inductor 5 percent low, the lowest carrier sat at 174.8 to 175.5 MHz,
        over the 174 MHz limit, because the MIM's low corner shrinks the bank.
@@ -48,8 +49,9 @@ step that adds it, and the matching row stays on signoff/pending until then.
      - Met on the schematic. The case recurred on the core: with C1 and C2 of 6.2 pF and
        18 um bank units the tuning bench read 180.55 MHz at ff_cold and 95 nH. C1 and C2 of
        7.5 pF and 18.5 um units give 171.64 MHz there and 219.55 MHz at the top (ss_hot,
-       105 nH), in the run of commit f1eb005 recorded in the README. The main rows wait for
-       the layout.
+       105 nH), in the run of commit f1eb005 recorded in the README. On the extracted core at
+       commit 25c94c4, band_low holds at 168.21 MHz (ff_cold, 95 nH) and band_high misses at
+       209.79 MHz (ss_hot, 105 nH); the next part of step 7 restores the band.
    * - 4
      - A quarter-width M1 still starts at ss with a margin near 1.4, so the quarter-width
        faults would not fail.

@@ -509,8 +509,8 @@ against 161.18986 MHz, f_high 226.65050 against 226.65050 MHz, f_mid 190.13495 a
 190.13480 MHz, gain_mid 2.3934 against 2.3951 MHz/V (the tuning bench reaches 1.0 V from 0.9 V),
 swing 1.20988 against 1.20988 Vpp and supply 0.382673 against 0.382675 mA.
 
-The startup and mismatch rows hold on the schematic, so their /schematic items pass and have no
-pending row; the main rows wait for the layout. The prediction row's bench is not built yet,
+The startup and mismatch rows held on the schematic, and the main rows, which waited for the
+layout, are met on it (above). The prediction row's bench is not built yet,
 and it stays on signoff/pending failing with 'there is no [[bench]] named ...'. Its /schematic
 row is off the list, because signoff makes no item for a bench that does not exist and asked for
 it to be removed ('nothing fails under the pending row'), and so are the vco:faults rows of the
