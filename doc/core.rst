@@ -200,7 +200,12 @@ bank bench; the figures are in the README with the run that made them.
   0.1 V peak to peak at 1 Vpp on top (gate_ripple_mv) and not by the 0.29 V of the review's
   finding 17.
 - With 1 Vpp on top at code 0 the off drains swing about their mid-rail level by the share
-  1 - C(0)/C(7) of the swing. The bench reads the largest |Vgd| and |Vbd| of the off switches
+  1 - C(0)/C(7) of the swing. That holds in steady oscillation, where the osc bench starts each
+  run. After a power-up at a code with bits off, the off drains start near the tank's level and
+  settle to the mid-rail through their pull-ups over several microseconds; in that time the off
+  bank switches exceed the stress row's 1.95 V at ff and tt, and while the supply ramps the
+  cascode's body junction to the source pin is forward-biased beyond the forward row's 0.3 V.
+  The bench reads the largest |Vgd| and |Vbd| of the off switches
   and the largest forward drain bias. The core's code-0 swing stays under about 1.8 Vpp at ff
   (finding 17), and the osc bench judges the stress and forward rows on the whole core.
 

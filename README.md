@@ -390,8 +390,9 @@ The startup bench gave t90 of 1.34 to 1.35 us at ss_cold and 1.46 to 1.48 us at 
 1.48 us at ss_hot and 95 nH, against at most 10 us), and the spread bench's 30 samples at tt
 met every mismatch row: band_low_mc 158.24 to 158.27 MHz, band_high_mc 217.02 to 217.08 MHz,
 gain_mid_mc 1.923 to 1.962 MHz/V, swing_mc 1.1625 to 1.2141 Vpp and supply_mc 0.3795 to
-0.3868 mA. So supply, swing, stress, forward, startup and the five mismatch rows are met on the
-extracted core at every corner, inductor and sample, and are off signoff/pending. The osc,
+0.3868 mA. So supply, swing, startup and the five mismatch rows are met on the extracted core
+at every corner, inductor and sample, and stress and forward are met there in steady oscillation
+(doc/core.rst, Coarse bank); all of them are off signoff/pending. The osc,
 startup and spread benches did not change at the next commit.
 
 At commit 25c94c4 (`taskset -c 0-7 signoff sim signoff/vco.toml tuning` on a fresh clone, 577 s
