@@ -205,8 +205,8 @@ bank bench; the figures are in the README with the run that made them.
   settle to the mid-rail through their pull-ups over several microseconds; in that time the off
   bank switches exceed the stress row's 1.95 V at ff and tt, and while the supply ramps the
   cascode's body junction to the source pin is forward-biased beyond the forward row's 0.3 V.
-  The bench reads the largest |Vgd| and |Vbd| of the off switches
-  and the largest forward drain bias. The core's code-0 swing stays under about 1.8 Vpp at ff
+  The bank bench reads the largest |Vgd| and |Vbd| of the off switches and the largest forward
+  drain bias. The core's code-0 swing stays under about 1.8 Vpp at ff
   (finding 17), and the osc bench judges the stress and forward rows on the whole core.
 
 Tuning
